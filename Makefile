@@ -1,0 +1,58 @@
+# LAMQR: build, the main job and the tests.
+#   make quench   the main job: the quench bench at typical, and its plot (build/quench_tt.png)
+#   make test     everything CI runs: the project's own tests, then `signoff run` on each
+#                 configuration in signoff/, the open items (signoff/pending) and each bench's time
+SHELL := /bin/bash
+PYTHON ?= python3
+BUILD := build
+VENV := $(BUILD)/venv
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all seq quench test unit signoff venv clean oxide-lines
+all: seq
+
+# The production-test sequencer, compiled for ngspice's d_cosim (Icarus, simulation="ivlng").
+seq: $(BUILD)/seq.vvp
+$(BUILD)/seq.vvp: rtl/lamqr_seq.sv
+	mkdir -p $(BUILD)
+	iverilog -g2012 -o $@ $<
+
+# Python with matplotlib, for the plots only (the measurements need the standard library alone).
+venv: $(VENV)/.done
+$(VENV)/.done:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet 'matplotlib==3.10.*' 'numpy<3'
+	touch $@
+
+# The main job: a quench at typical, with a plot of CAT, QG and PULSE.
+quench: seq venv
+	signoff sim signoff/lamqr.toml quench --corner tt
+	$(VENV)/bin/python tools/plot_quench.py build/signoff/lamqr.sim.quench/spec/quench/tt/quench.txt $(BUILD)/quench_tt.png
+
+# The project's own short tests (the measurements, the stress search).
+unit:
+	$(PYTHON) -m unittest discover -s tests -v
+
+# signoff run on each configuration, side by side; then the open items and the bench times.
+signoff: seq
+	@status=0; pids=(); \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > $(BUILD)/signoff-$$name.log 2>&1 ) & pids+=($$!); \
+	done; \
+	for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); echo "==== signoff run $$config"; cat $(BUILD)/signoff-$$name.log; \
+	done; \
+	echo "==== open items: signoff/pending"; cat signoff/pending; \
+	echo "==== bench times"; $(PYTHON) tools/bench_times.py $(BUILD)/signoff || status=1; \
+	exit $$status
+
+test: unit signoff
+
+# The gate-oxide sections of the level-shifter benches, rewritten from the cells (after a cell changes).
+oxide-lines:
+	$(PYTHON) tools/oxide_lines.py benches/shift.sp benches/shift_ramp.sp
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,26 @@
+LAMQR burst bench: twelve seeded photons at the typical corner
+* Pixel and SPAD at IBDT = 10 uA; EN low for 20 ns, then up. Eight photons far apart, two inside an
+* earlier hold (not counted), two during a recharge (each counted once): tests/cases/burst_photons.sp,
+* written by tests/cases/photons_gen.py. benches/measure.py counts PULSE's rising edges and takes the
+* largest avalanche charge of any photon.
+.param ibdt=10u
+.include benches/pixel_env.sp
+XPIX cat vref vrst ibc ibdt en tpull pulse vdd6 vdd3 vdd18 0 lamqr_pixel
+Van an 0 -26.2
+VENS ens 0 pwl(0 0 20n 0 20.05n {vdd})
+REN  ens en 1k
+VTPS tps 0 0
+RTP  tps tpull 1k
+.include tests/cases/burst_photons.sp
+.tran 5p 225n 0 5p
+.save v(cat) v(pulse) i(v.xspad.vav) v(ph)
+.control
+run
+let cat = v(cat)
+let pulse = v(pulse)
+let iav = i(v.xspad.vav)
+let ph = v(ph)
+set wr_singlescale
+set wr_vecnames
+wrdata burst.txt cat pulse iav ph
+.endc

@@ -1,0 +1,48 @@
+"""Short tests of tools/bench_times.py: a known answer from set file times, and folders that must fail."""
+
+import os
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import bench_times  # noqa: E402
+
+
+def touch(path, moment):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    open(path, "w").close()
+    os.utime(path, (moment, moment))
+
+
+class Times(unittest.TestCase):
+    def setUp(self):
+        self.root = tempfile.mkdtemp()
+
+    def test_known_answer(self):
+        spec = os.path.join(self.root, "lamqr", "spec")
+        touch(f"{spec}/quench/tt/run.log.cmd", 1000)
+        touch(f"{spec}/quench/tt/run.log", 1040)
+        touch(f"{spec}/quench/tt/post.log.cmd", 1040)
+        touch(f"{spec}/quench/tt/post.log", 1042)
+        touch(f"{spec}/quench/ss_hot/run.log.cmd", 1000)
+        touch(f"{spec}/quench/ss_hot/run.log", 1010)
+        touch(f"{spec}/stress/tt/command.log.cmd", 2000)
+        touch(f"{spec}/stress/tt/command.log", 2090)
+        times = bench_times.bench_times(spec)
+        self.assertEqual(times["quench"], (2, 52.0, 42.0))
+        self.assertEqual(times["stress"], (1, 90.0, 90.0))
+
+    def test_log_without_start_fails(self):
+        spec = os.path.join(self.root, "lamqr", "spec")
+        touch(f"{spec}/quench/tt/run.log", 1040)
+        with self.assertRaises(bench_times.TimesError):
+            bench_times.bench_times(spec)
+
+    def test_no_run_fails(self):
+        with self.assertRaises(bench_times.TimesError):
+            bench_times.main(self.root)
+
+
+if __name__ == "__main__":
+    unittest.main()

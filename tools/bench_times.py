@@ -1,0 +1,64 @@
+#!/usr/bin/env python3
+"""Prints each bench's time in a signoff run, from its run folders: a run's time is the time between
+its command file being written (LOG.cmd, at the start) and its log's last write (at the end); a
+deck's post script adds its own. Usage: bench_times.py BUILD_SIGNOFF_FOLDER
+Each configuration's spec/BENCH/RUN/ folders are read; none found is an error."""
+
+import os
+import sys
+
+
+class TimesError(Exception):
+    pass
+
+
+def run_seconds(folder):
+    """Seconds of one run folder (deck and post, or command)."""
+    total, found = 0.0, False
+    for log in ("run.log", "post.log", "command.log"):
+        path = os.path.join(folder, log)
+        if os.path.exists(path):
+            if not os.path.exists(path + ".cmd"):
+                raise TimesError(f"{path} has no {log}.cmd beside it")
+            total += os.path.getmtime(path) - os.path.getmtime(path + ".cmd")
+            found = True
+    if not found:
+        raise TimesError(f"{folder}: no run.log or command.log")
+    return total
+
+
+def bench_times(spec):
+    """{bench: (runs, total seconds, longest run)} of one configuration's spec folder."""
+    times = {}
+    for bench in sorted(os.listdir(spec)):
+        folder = os.path.join(spec, bench)
+        if not os.path.isdir(folder):
+            continue
+        runs = [run_seconds(os.path.join(folder, run)) for run in sorted(os.listdir(folder))
+                if os.path.isdir(os.path.join(folder, run))]
+        if runs:
+            times[bench] = (len(runs), sum(runs), max(runs))
+    return times
+
+
+def main(root):
+    configs = sorted(name for name in os.listdir(root) if os.path.isdir(os.path.join(root, name, "spec"))
+                     and ".sim." not in name)
+    if not configs:
+        raise TimesError(f"no signoff run under {root}")
+    for config in configs:
+        times = bench_times(os.path.join(root, config, "spec"))
+        if not times:
+            raise TimesError(f"{config}: no bench run")
+        print(f"{config}: bench, runs, total s, longest run s")
+        for bench, (runs, total, longest) in times.items():
+            print(f"  {bench:12s} {runs:4d} {total:9.1f} {longest:9.1f}")
+        print(f"  {'all':12s} {sum(t[0] for t in times.values()):4d} {sum(t[1] for t in times.values()):9.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff")
+    except (TimesError, OSError) as error:
+        print(f"bench_times: error: {error}")
+        sys.exit(1)

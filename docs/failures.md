@@ -1,0 +1,141 @@
+# Design failures
+
+Each failure met while designing LAMQR, with its cause and its fix. Figures are from `signoff sim`
+runs on the schematic at the corner named.
+
+## lamqr_kick and lamqr_sw
+1. **Quench switch's rest current above the keeper's.** The VPB replica (6/0.5 at 50 nA) sat at
+   the switch's density with Vds = Vgs; the switch itself idles with QX at ~2.4 V, where DIBL
+   triples its current: 2.0 uA at tt against a 5 uA keeper (row: a quarter). Fix: the replica runs
+   at a quarter of that density (24/0.5 at 50 nA): 0.9 uA at tt, 1.2 uA at ff_hot.
+2. **Kick too slow.** With KIN's NMOS at 2/0.5 in the AOI's series stack, KIN to QG half swing took
+   260 ps at tt (budget 150). Fix: KIN's NMOS 6/0.5 and ARM3's 8/0.5: 163 ps at tt, 149 ps at
+   ss_cold.
+3. **QG 18 mV below VPB at rearm.** The 2/0.5 clamp's channel charge lands on QG when RSTR3
+   falls. A half-size dummy overcorrected (+13.6 mV); fix: a 0.6/0.5 dummy on RSTR3's complement
+   (1 to 2 mV left at tt, ss_cold and ff_hot).
+4. **QG pulled to -0.7 V after an event.** The kick buffer fell only when the comparator's output
+   fell, which, with a slow restore, came after the QG clamp had opened again. Fix: the kick's
+   holding branch is ANDed with RSTR3's complement, so KO returns as soon as the clamp closes,
+   whatever the comparator does (QG stays above 0.28 V at tt).
+5. **QG 40 mV below VPB at rearm.** KO's return through a 1/1 NMOS had a tail still running when
+   the clamp opened. Fix: 1/0.5 (~1.5 ns edge, settled within the hold): 9.9 mV at tt.
+6. **Keeper's mirror NMOS overstressed.** With the keeper off, its diode's node floats up to VDD6
+   and put ~6 V across the mirror NMOS's gate and drain at ff. Fix: an NMOS cascode (gate VDD3).
+
+## The pixel sequence
+7. **SENSE released 0.5 V above VRST.** RSTR3 fell 0.15 ns after RST, before RSTG (the slower
+   VDD6 shifter) was back at VDD6 and while VRST's line still carried the ~0.4 pC that the restore
+   sinks during each recharge: the next threshold at CAT sat ~1.5 V below rest. Fix: RSTR falls
+   ~0.8 ns after RST (one more skewed delay pair in lamqr_ctl).
+
+## lamqr_div and lamqr_cmp
+8. Restore charge injection put SENSE +31 mV high. A half-size dummy fixed it; with the larger
+   switch and a minimum driver it then overcorrected to -11 mV; fixed by 3/1.5 drivers and a
+   3.8 um dummy.
+9. NB jumped +100 mV when EN3 switched the tails, with ~10 ns of recovery. Fixed by the diode on
+   NB, a small series resistor from the pin, and a compensating capacitor from EN3's complement.
+10. The divider ratio came out 0.282: SENSE's load (mostly the input pair, ~69 fF) was
+    underestimated; C2 was resized from the measured load.
+11. The stage-2 pair ran near triode, pushing the threshold sigma to 26 mV and moving its mean.
+    Fixed with more drop on the stage-1 loads.
+12. Threshold sigma was 22 mV with a tiny stage 2. Fixed with a larger stage-2 pair and an input
+    pair of L = 0.75 um.
+13. Enabling pulled SENSE 110 mV under VREF and flashed OUT. Fixed by holding the second stage's
+    output low for ~4 ns after EN3 rises.
+14. The first weak SENSE-VRST path, an NMOS gated by VDD3, spanned four decades over corners.
+    Replaced by a VRST-referenced PMOS in weak inversion (tau 10 to 25 us).
+15. With a 4/0.5 restore switch OUT fell 4.4 ns after the restore closed. Fixed with 8/0.5.
+16. One mismatch sample drew 401 uA. Fixed by cutting the output mirror ratio from 2.5 to 2.2.
+
+## lamqr_ctl and lamqr_dt
+17. A subcircuit parameter named `ln` stopped ngspice ("Expression err: ln"): `ln` is a built-in
+    function. Renamed to lgn / lgp.
+18. The first dead-time trigger, a six-transistor Schmitt trigger with too strong a feedback PMOS,
+    put the falling threshold at 0.13 V and DTO never rose. Replaced by a current comparator
+    referred to the IBDT diode's V_GS.
+19. The comparator's 2/2 PMOS load, switched by GO, put 66 fF on its bias node, which took ~18 ns
+    to settle (dead time 6.5 ns). Fixed by shrinking it to 0.5/0.5.
+20. DTO fell 395 to 426 ps after GO (limit 300): a weak reset of the comparator output and slow
+    inverters. Fixed with a C_d-gated pull-down, a 4 um precharge PMOS and larger output devices
+    (146 to 249 ps).
+21. The control's delay pairs came out about five times slower than hand estimates: each long-
+    channel gate loads the stage before it. Fixed by measuring the pairs alone, L = 0.22 to 0.8 um.
+22. RST rose 40 ps before HOLD fell at DTO. Fixed by making HOLD one OAI gate from DTO.
+23. Q's clear came 211 ps after RSTR at ss_hot (budget 200). Fixed by resizing the clear path.
+24. DET to PULSE was 205 ps at tt (budget 150). Fixed by per-input PMOS sizes and skewed gates
+    (148 ps).
+
+## Level shifters and the sequencer's hook
+25. lsu6 with a VDD3-gated PMOS cascode: the pull stalled at VDD3 + |Vtp| against the latch PMOS,
+    a wrong DC state. Fixed with that gate one diode below VDD3.
+26. lsu6 without a fast path took 1.6 to 2.1 ns: the cascode node swings 0 to VDD6 on every edge.
+    Fixed with a pulse-driven NMOS-cascode path (485/561 ps at tt, still over the 300 ps budget).
+27. lsd with a thin second stage: a 3.3 V edge kicked the thick inverter's output to 2.15 V on
+    1.8 V gates; a pass device was too slow at ss_cold (1.15 ns). Fixed with 3.3 V inverters and
+    an NMOS follower from VDD18.
+28. lsu3 with series input-gated PMOS: the cross-coupled PMOS's gate-drain coupling drove nodes to
+    -0.6 V and slowed it. Fixed with an NMOS rise assist.
+29. d_cosim with adc_bridge in_low below in_high: each 0-X-1 edge reached Icarus as two rising
+    edges (count 28, the sequencer at double speed). Fixed with in_low = in_high = VDD18/2.
+30. lsu6's delay line: a Miller kick from its input took an internal node to 2.0 V on 1.8 V gates.
+    Doubling the later stages cut it to 1.95 V at tt, not enough at ff (2.03 V).
+31. lsu6 set by a pulse through an NMOS cascode (item 26) pulled for as long as the pulse lasted,
+    so the pull followed the corner's pulse width and had to be stopped in time. Replaced by charge
+    packets: a MIM whose bottom plate a 1.8 V edge drives moves a fixed charge through an NMOS
+    cascode, so each pull ends by itself.
+32. lsu6 packets with the cascodes' gates held at VDD3: the packet node had to rest at the cascode's
+    cut-off, where it drew current, or give a short packet. Fixed by boosting each cascode's gate
+    about 1.1 V through a second MIM one gate after the packet.
+33. lsu6's packet node on the reset side charged from G as VDD3 ramped with VDD18 absent, which can
+    turn the reset PMOS on during power-up. Fixed with switches (MSWG, MSWZ) that hold the packet
+    nodes at VDD3 while VDD18 is absent.
+34. lsu6 with a cascode gate taken to 0 V during the ramp: more than 5.5 V across a thick gate at
+    the high VDD6. Fixed by keeping every cascode gate at VDD3 or above.
+35. lsu6's rest clamps overlapped the cascodes' conduction: about 16 uA from VDD6 at rest. Fixed
+    with a replica of cascode and clamp (RREF) whose p-well sits at its source; margin 180 mV
+    (ff_hot) to 340 mV (ss_cold) by hand estimate in the cell's header.
+36. lsu6's delay line with 3 um MIM loads was too long against the 0.6 ns reset pulse. Fixed with
+    minimum devices driving smaller MIM loads (0.25 to 0.45 ns).
+37. lsu6 return devices too weak: boosted gates and packet nodes had not returned before the next
+    edge. Fixed with 15 kOhm gate returns (about 2 ns) and the PMOS clamps on the packet nodes.
+38. lsu6 level holders with L = 40 um: outside the kit's model bins (ngspice stopped). Fixed with
+    L = 8 um devices in a small NMOS-NMOS-PMOS stack.
+39. A node between two series devices with no DC path floated to about +-14 V in the transient
+    (only gate leakage held it). Fixed by one device of the same total length; the same fault in
+    the first QG-VPB tie (two long-channel NMOS in series, inner node at 13 V) was fixed the same
+    way, by one 0.42/20 NMOS.
+40. lsu6 drew 25 uA from VDD3 after a VDD6-first ramp: a packet node left below the cascode's
+    cut-off. Fixed by the ramp switches of item 33 (0.07 uA at tt afterwards).
+41. lsd's output kicked to 2.02 V on 1.8 V gates at ff. Fixed in the follower and coupling; the
+    shift bench now prints 1.96 V at ff_cold.
+42. lsu3's rise assist MN5 fought the latch. Resized; lsu3 rise is 189 to 321 ps over the corners
+    (shift bench).
+43. The kit's pw2dn diode at 0 V bias carries a few pA in the transient that does not balance
+    between its terminals (seen in the shift bench's per-rail ammeters). It is far below any figure
+    that a bench judges; noted so that a few pA of rest current in lamqr_lsu6 is not read as a fault.
+44. SENSE settled 30 to 36 mV below VRST just after EN rose at ff_hot: the comparator's enable edge
+    (a charge injection at enable) leaves SENSE off VRST once the restore has opened. The weak
+    SENSE-VRST path takes it back in tens of microseconds (idle bench); the enable order is not
+    fixed yet, and the offset is inside the 67 mV margin.
+45. prodtest1 (IBDT = 1 uA) stopped at 998.5 ns at tt with "timestep too small" on the trapezoidal
+    rule, as the 14th pull began; a smaller step (10 ps maximum, or a 10 ps print step) stopped at
+    483 ns or at the same time. Gear integration runs it through (1100 ns in a trial run, 14 pulses
+    up to then); the bench uses it.
+46. lamqr_lsu6's replica current came from two L = 20 um NMOS in series (MR3, MR4): during the rail
+    ramps, with RREF below threshold, the node between them floated up to 7.6 V (stress bench at
+    ff_cold, 6.49 V on MR4's gate oxide; shift_ramp 7.87 V at tt), the fault of item 39 again. Fixed
+    with one 0.42/20 diode: twice the replica current (lsu6 at rest 1.4 uA at tt from VDD6), margin
+    of the clamps 132 mV at ff_hot; thick-oxide worst 5.22 V at ff_cold (stress).
+47. QG 26 mV below VPB at rearm at ss_hot (project row qg_at_rearm, 20 mV): the kick buffer's slowed
+    return (NMOS 1/0.5) still ran when the clamp opened, and VPB, which takes the clamp's charge and
+    gets it back on the return, was still moving. A wider VPB tail (40 uA) did not help (26.1 mV);
+    NMOS 2/0.5 did: 0.4 mV at ss_hot, QG's floor -0.06 V at ff_hot (quench bench). The third
+    recorded attempt on this row (items 3, 5).
+48. 1.8 V gate oxide above 1.98 V in lamqr_ctl (project row oxide_1v8): R2, held high only by its
+    delay pair's weak long PMOS, was coupled 0.34 V above VDD18 by the stack nodes of the NAND that
+    it fed (2.23 V gate to body at ff_hot). Fixed by moving R2 to the bottom of both stacks. The
+    next worst are stack nodes of other NAND gates (SN1, XN) that dip 0.2 to 0.3 V below VSS for
+    tens of picoseconds while the gate is at VDD18 (2.13 to 2.15 V at ff, stress bench). With the
+    lsu6 delay line (item 30) and lsd (item 41) this is the third recorded attempt; the row stays
+    open in signoff/pending.

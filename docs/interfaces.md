@@ -1,0 +1,93 @@
+# LAMQR block interfaces and timing contract
+
+This page fixes what each cell of `cells/` promises to its neighbours inside `lamqr_pixel`: ports,
+levels, the state it takes while a rail or EN is absent, and the delays that the pixel's timeline
+(Architecture, "The sequence") is built from. The architecture's block table is the plan; where this
+page differs from it, the reason is given here and the row of docs/review.md that asked for it.
+
+## Devices and netlist conventions
+- Kit devices only, as subcircuit instances of the combined models (`.option scale=1u` is the kit's:
+  w, l in um, ad/as in um2, pd/ps in um): `sky130_fd_pr__nfet_g5v0d10v5`, `sky130_fd_pr__pfet_g5v0d10v5`
+  (L >= 0.5 um) on VDD3 and VDD6; `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` (L >= 0.15 um) on
+  VDD18; `sky130_fd_pr__cap_mim_m3_1` (w, l in um, about 2 fF/um2; first pin top plate, second pin
+  bottom plate, the bottom plate on the low-impedance side); `sky130_fd_pr__res_high_po` (w, l in um).
+- Junction areas on every MOS. Single finger of width W: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
+  With nf fingers, the diffusions shared between fingers count once (see lamqr_sw for the worked form).
+- No ideal element (V, I, E, G, B, S, ideal R or C) inside a cell; no `m=` on a subcircuit of our own
+  (repeat the instance); `m=` on a kit device is allowed but shares one mismatch draw.
+- Oxide: no g5v0d10v5 gate more than 5.5 V from its source, drain or body; no 01v8 gate more than
+  1.98 V, in every state including rail ramps.
+- Every size carries a short comment beside it with its reason.
+
+## Bias lines
+- IBC (20 uA into the pin) goes into a diode-connected nfet_g5v0d10v5, W = 4 um, L = 1 um, in
+  lamqr_cmp. Its gate is NB. A mirror NMOS of L = 1 um with its gate on NB carries 5 uA per um of W
+  (Vds >= 0.5 V). NB stays alive while EN is low (VPB needs it).
+- IBDT (1 to 10 uA into the pin; 10 uA is the shortest dead time) is lamqr_dt's alone. IBDT open
+  (0 uA) means DTO never rises and no current flows beyond leakage.
+
+## Levels while a rail or EN is absent
+With VDD3 and VDD6 up and VDD18 at 0 V, or with EN = 0, the pixel is disabled: HOLD3 = RSTR3 = VDD3,
+ARM3 = TP3 = EN3 = 0, RSTG = VDD6 (reset off), QG at VPB, keeper and comparator off, PULSE = 0.
+Two 1.8-to-3.3 V shifters give this: `lamqr_lsu3` rests at 0 and `lamqr_lsu3h` rests at VDD3 while
+VDD18 is absent (the architecture's single lsu3 cannot rest both ways). `lamqr_lsu6` rests at VDD6.
+
+## Ports and contracts
+| cell | ports | contract |
+|---|---|---|
+| lamqr_div | CAT SENSE VRST RSTR3 VDD3 VSS | SENSE = CAT/3 (+-3 %) about its restored level while RSTR3 = 0; RSTR3 = VDD3 connects SENSE to VRST through a PMOS (gate driven by an inverter on VDD3); a weak always-on path SENSE-VRST, far stronger than junction leakage at 85 C, far slower than an event |
+| lamqr_cmp | INP INN OUT EN3 IBC NB VDD3 VSS | INP = SENSE, INN = VREF; OUT rises to VDD3 when INP < INN; EN3 = 0: no current but the NB diode, OUT = 0 |
+| lamqr_kick | KIN ARM3 HOLD3 RSTR3 EN3 QG QX NB VDD3 VSS | kick buffer latches: it fires when KIN is high while ARM3 is high, stays high while KIN stays high until RSTR3 rises, then returns with a slowed edge while QG is clamped; QG clamp to VPB on RSTR3; hold NMOS QX-VSS on HOLD3; weak ~1 MOhm tie QG-VPB; VPB buffer at a tenth of its current while EN3 = 0 |
+| lamqr_sw | CAT QG QX RSTG NB EN3 VDD6 VDD3 VSS | quench NMOS QX-VSS (gate QG) under an NMOS cascode (gate VDD3) to CAT; reset PMOS (gate RSTG) over a PMOS cascode (gate VDD3); keeper mirrored from NB, off while EN3 = 0 |
+| lamqr_dt | GO DTO IBDT VDD18 VSS | DTO rises a set delay after GO rises (current-starved into a MIM C_d, Schmitt trigger); DTO falls within 0.3 ns of GO falling, and only once C_d is reset |
+| lamqr_lsu3 | A Y VDD18 VDD3 VSS | Y = A at 3.3 V; Y = 0 while VDD18 is absent |
+| lamqr_lsu3h | A Y VDD18 VDD3 VSS | Y = A at 3.3 V; Y = VDD3 while VDD18 is absent |
+| lamqr_lsu6 | A Y VDD18 VDD3 VDD6 VSS | Y = VDD3 (reset on) when A = 1, Y = VDD6 when A = 0 or VDD18 is absent |
+| lamqr_lsd | A Y VDD3 VDD18 VSS | Y = A at 1.8 V |
+| lamqr_ctl | DET DTO EN TPULL PULSE GO ARM HOLD RST RSTR TP ENC VDD18 VSS | the sequence below, on 1.8 V transistors |
+| lamqr_tpull | CAT TP3 VDD3 VSS | TP3 = VDD3 pulls CAT through a res_high_po and a cascoded switch |
+
+lamqr_kick has RSTR3 and EN3 beside HOLD3: the hold NMOS must let go at DTO while the QG clamp stays closed
+until the restore ends (second review of the plan, case 3); EN3 idles the VPB buffer while disabled.
+
+## The control sequence (lamqr_ctl, all 1.8 V)
+State: an event latch Q, a test latch T, a mask M.
+- Set of Q: DET = 1 while ARM = 1. Set is by level, so a DET that is already high when ARM rises
+  starts a new event at once (a photon during the recharge is quenched and counted once).
+- Outputs: PULSE = Q and not M; GO = Q and EN (runs lamqr_dt); ARM = 0 whenever Q = 1, DTO = 1 or
+  EN = 0, and rises at least 0.25 ns after Q was cleared and DTO fell, so that PULSE stays low for at
+  least 0.3 ns between two events at every corner.
+- HOLD = 1 from about 1.0 ns after GO rises (0.7 to 1.5 ns over corners) until DTO rises; HOLD = 1
+  whenever EN = 0.
+- RST = 1 for t_rst after DTO rises (0.6 ns at tt, long enough at ss_cold for CAT to be within 10 mV
+  of rest); RST = 0 whenever EN = 0.
+- RSTR = 1 together with HOLD's rise, until 0.1 to 0.2 ns after RST falls; RSTR = 1 whenever EN = 0.
+- Q clears 0.1 to 0.2 ns after RSTR falls, whatever DET is.
+- TP: set by a rising edge of TPULL while ARM = 1, cleared by DET = 1 or EN = 0 (one edge, one pull,
+  whatever TPULL's width).
+- ENC = EN, buffered.
+- EN = 0: Q = 1, M = 1 (PULSE = 0), HOLD = RSTR = 1, RST = 0, TP = 0, ARM = 0, GO = 0. On EN rising,
+  GO rises and the normal sequence runs: dead time, recharge, restore, clear, arm; M clears when ARM
+  rises, so enabling never counts.
+
+## Delay budget at tt (worst corner in brackets)
+| step | cell | delay |
+|---|---|---|
+| SENSE crossing VREF to OUT at VDD3/2, at the corner's SPAD slope | lamqr_cmp | <= 250 ps (400) |
+| OUT to QG at half swing | lamqr_kick | <= 150 ps (250) |
+| OUT to DET | lamqr_lsd | <= 200 ps (350) |
+| DET to PULSE, GO | lamqr_ctl | <= 150 ps (250) |
+| GO rise to DTO rise at IBDT = 10 uA | lamqr_dt | 4.8 ns, trimmed by C_d so that the pixel's dead time is 6.0 ns (5.4 to 7.5) |
+| DTO to RST, RST to RSTG low | lamqr_ctl, lamqr_lsu6 | <= 100 ps, <= 300 ps (500) |
+| any lsu3 or lsu3h edge | lamqr_lsu3, lamqr_lsu3h | <= 300 ps (500) |
+
+## Loads and drives that benches assume
+- lamqr_kick's KIN presents the gates of an nfet_g5v0d10v5 6/0.5 and a pfet_g5v0d10v5 4/0.5;
+  lamqr_lsd's A at most an nfet 1/0.5 and a pfet 2/0.5 (a block bench of the comparator loads OUT with
+  both, plus 5 fF of wire).
+- VREF: an ideal source behind 1 kOhm, with 1 pF of line decoupling at the pin. VRST: an ideal source
+  behind 100 Ohm, with 2 pF at the pin (the restore sinks C1 times the recharge swing, about 0.4 pC,
+  each event). IBC and IBDT: a current source with 10 MOhm and 0.2 pF across it. Logic inputs (EN,
+  TPULL, block-bench inputs): a source with 50 ps edges behind 1 kOhm, or the real driving cell.
+- The SPAD's first slope at CAT is VDD6/(R_D*C_CAT) = vdd6/(8.6 kOhm * 192 fF), about 4 V/ns (1.3 V/ns
+  at SENSE); block benches of the comparator use it at each corner.
