@@ -91,3 +91,22 @@ State: an event latch Q, a test latch T, a mask M.
   TPULL, block-bench inputs): a source with 50 ps edges behind 1 kOhm, or the real driving cell.
 - The SPAD's first slope at CAT is VDD6/(R_D*C_CAT) = vdd6/(8.6 kOhm * 192 fF), about 4 V/ns (1.3 V/ns
   at SENSE); block benches of the comparator use it at each corner.
+
+## Block delays against this budget (schematic, block benches)
+Figures from `signoff sim signoff/lamqr.toml BENCH --corner C` on the schematic of the present
+cells, except the lsu6 worst corner: the shift bench ran at all five corners before the last change
+of lsu6 (its replica's current source), and at tt and ff_hot after it (on/off at tt 285/293 ps before, 284/291
+after). The ctl bench was run at tt only. These benches carry no locked row, so `signoff run` does
+not run them.
+
+| step | bench | tt | worst corner | budget |
+|---|---|---|---|---|
+| SENSE crossing to OUT | cmp | 513 ps | 576 ps (ss_hot) | 250 / 400 ps: **missed** (signoff/pending, comparator_budget) |
+| OUT recovery after the restore | cmp | 2.4 ns | | 1.5 ns: **missed** |
+| OUT to DET (lsd rise) | shift | 193 ps | 253 ps (ss_hot) | 200 / 350 ps |
+| DET to PULSE | ctl | 148 ps | not run at other corners here | 150 / 250 ps |
+| any lsu3 or lsu3h edge | shift | 252 ps | 330 ps (ss_hot) | 300 / 500 ps |
+| RST to RSTG (lsu6, on and off) | shift | 291 ps | 363 ps (ss_hot) | 300 / 500 ps |
+
+The comparator's miss is what the pixel absorbs: fall, reaction and dead time meet their locked rows
+at every corner in the quench bench (README, Results).

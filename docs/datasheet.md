@@ -1,0 +1,56 @@
+# LAMQR datasheet (preliminary, schematic)
+
+Active quench and reset front end for one thick-epitaxy SPAD, SKY130 (g5v0d10v5, 01v8, MIM and
+poly resistor devices of the sky130A kit). Every figure here is from the **schematic** with the
+behavioural SPAD model of the benches; no cell is drawn or extracted yet. The run that made each
+figure is named in its row.
+
+## What it does
+CAT, the SPAD's cathode, rests at VDD6 (6.6 V), which with the anode at -26.2 V gives 6.6 V of
+excess bias. An avalanche pulls CAT down; a capacitive divider (about 1/3) brings the step to a
+comparator against VREF, whose output kicks the gate QG of a wide quench NMOS from its prebias VPB
+(just below threshold) through a MIM capacitor. CAT falls to VSS, a small hold NMOS keeps it there
+for the dead time (set by IBDT), a cascoded PMOS recharges CAT to VDD6, the divider is restored to
+VRST, and the pixel rearms. PULSE is high from detection to rearm: one pulse per avalanche.
+
+## Pins
+| pin | kind | typical | meaning |
+|---|---|---|---|
+| CAT | analog io, 0 to 6.6 V | | SPAD cathode and pad |
+| VREF | analog in, 3.3 V domain | 2.433 V | comparator reference |
+| VRST | analog in, 3.3 V domain | 2.500 V | SENSE restore level; threshold at CAT about 3 (VRST - VREF) = 200 mV |
+| IBC | current into the pin | 20 uA | master bias: comparator, VPB, keeper |
+| IBDT | current into the pin | 1 to 10 uA | dead-time bias; 10 uA is the shortest dead time |
+| EN | 1.8 V logic in | | 0: CAT at VSS, SENSE restored, comparator and keeper off, no counts |
+| TPULL | 1.8 V logic in | | each rising edge while armed fires one test pull of CAT |
+| PULSE | 1.8 V logic out | | one pulse per quench, high from detection to rearm |
+| VDD6, VDD3, VDD18, VSS | supplies | 6.6, 3.3, 1.8, 0 V | |
+
+## Operating conditions
+- Rails 6.6 V, 3.3 V and 1.8 V, each within 5 %; -40 to 85 C.
+- Rail order, at all times including every ramp: **VDD3 >= VDD6 - 5.0 V** and **VDD6 >= VDD3 - 0.3 V**
+  (the second keeps the isolated p-well of lamqr_lsu6, at VDD3, from forward-biasing into its deep
+  n-well at VDD6). VDD18 may come and go at any time; while it is absent the pixel is disabled
+  (reset off, keeper and comparator off).
+- SPAD: breakdown 26.2 V, about 7 fF, with 80 fF of pad; CAT's total load about 192 fF.
+
+## Characteristics
+@TABLE@
+
+## Production test
+With the anode held below breakdown (-18 V in the bench), a rising edge of TEST lets the sequencer
+(rtl/lamqr_seq.sv) fire 16 pulls on CAT through TPULL (a res_high_po and a cascoded g5v0d10v5 switch
+pull about 0.8 mA from CAT). It counts PULSE's rising edges in PULSE's own domain, waits for each
+rearm (the count moved and PULSE low, synchronised, plus two clock cycles) before the next pull,
+fails on a 128-cycle time-out, and latches the count and a pass flag. A good pixel counts 16 at any
+IBDT setting.
+
+## Limits of this revision
+Open items stand in `signoff/pending`: the timed model, the logic's own bench and flow, the drawn
+cells, the planted faults, the VPB follower's stability run, the rails-apart run, the comparator's
+block budget and the 1.8 V oxide row. Figures will move when the cells are drawn and extracted.
+
+![quench at tt](quench_tt.png)
+
+The plot is the quench bench at tt (schematic), made by `make quench` (tools/plot_quench.py) and
+copied here.
