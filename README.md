@@ -37,10 +37,38 @@ sequencer, run in the loop through ngspice's d_cosim with Icarus.
 ## Results
 
 Every figure below comes from the **schematic** (no block is drawn or extracted yet), from
-`signoff run signoff/lamqr.toml` on @RUNDATE@ at the five locked corners: tt (27 C), ss and ff at
+`make test` (`signoff run signoff/lamqr.toml`, verdict SIGNOFF OPEN) on 2026-12-23, at commit
+f44012a, at the five locked corners: tt (27 C), ss and ff at
 85 C and at -40 C, with each rail at its corner's 5 % edge. The worst corner is named.
 
-@RESULTS@
+| row | limit | tt | worst corner | bench |
+|---|---|---|---|---|
+| fall time, CAT 90 % to 10 % | <= 800 ps | 605 ps | 740 ps (ss_hot) | quench |
+| reaction time, 200 mV crossing to QG half swing | <= 1.5 ns | 668 ps | 772 ps (ss_hot) | quench |
+| recharge time, 10 % to 90 % | <= 1.0 ns | 387 ps | 516 ps (ss_hot) | quench |
+| dead time, IBDT = 10 uA | 5 to 10 ns | 6.12 ns | 5.60 ns (ff_cold) to 6.58 ns (ss_hot) | quench |
+| function: EN rising counts nothing, two avalanches counted once each | 2 pulses | 2 | 2 at every corner | quench |
+| function at typical: 12 seeded photons | 10 pulses | 10 | (tt only) | burst |
+| threshold sigma referred to CAT, 30 seeded samples | <= 15 mV | 10.7 mV | (tt only) | threshold |
+| power at 40 Mcounts/s | <= 3 mW | 2.54 mW (VDD6 0.93, VDD3 1.44, VDD18 0.17) | (tt only) | power |
+| production test, IBDT = 10 uA | 16 counts | 16 | 16 at every corner | prodtest |
+| thick-oxide stress | <= 5.5 V | 5.02 V | 5.22 V (ff_cold) | stress |
+| fall time, stretch | <= 500 ps | 605 ps: **missed** (stretch row) | | quench |
+| timed model, logic bench and flow, periodic rate | | **not built** (signoff/pending) | | |
+
+The project's own rows (Design review and the second review of the plan):
+
+| row | limit | tt | worst corner | bench |
+|---|---|---|---|---|
+| QG to VPB at rearm, worse of two events | <= 20 mV | 0.07 mV | 2.07 mV (ff_cold) | quench |
+| QG floor over two events | >= -0.3 V | 0.11 V | -0.06 V (ff_hot) | quench |
+| 1.8 V gate oxide over the stress run | <= 1.98 V | 2.07 V | 2.15 V (ff_cold): **missed** (signoff/pending) | stress |
+| photons 0 to 2 ns into the recharge, nine pairs | 18 pulses | 18 | 18 at every corner | sweep |
+| production test at IBDT = 1 uA | 16 counts | 16 | (tt only) | prodtest1 |
+| SENSE - VRST after 1 ms armed | within 10 mV | 0.23 mV | 0.69 mV (ff_cold) | idle |
+| QG - VPB after 1 ms armed | within 10 mV | -0.005 mV | -0.06 mV (ss_cold) | idle |
+| largest rail current while the rails ramp | <= 1 mA | 0.49 mA | 0.89 mA (ss_cold) | stress |
+| power with EN low | <= 50 uW | 34.5 uW | (row at tt; 51 uW at ff_hot) | stress |
 
 Rows not met, and every part not built yet, stand in `signoff/pending` with their figures and
 reasons; `docs/review.md` holds the project's review table and `docs/failures.md` the design

@@ -35,7 +35,28 @@ VRST, and the pixel rearms. PULSE is high from detection to rearm: one pulse per
 - SPAD: breakdown 26.2 V, about 7 fF, with 80 fF of pad; CAT's total load about 192 fF.
 
 ## Characteristics
-@TABLE@
+All rows: `make test` (`signoff run signoff/lamqr.toml`) at commit f44012a, schematic, SPAD model;
+corners tt (27 C, nominal rails), ss and ff at 85 C and -40 C with the rails at their slow or fast
+5 % edge. "Worst" is the worst of the five unless the row names its corner.
+
+| parameter | condition | min | typ (tt) | max / worst | bench |
+|---|---|---|---|---|---|
+| fall time, CAT 90 % to 10 % | avalanche at rest, worse of two events | 486 ps (ff_cold) | 605 ps | 740 ps (ss_hot) | quench |
+| reaction time, CAT 200 mV below rest to QG half swing | | 576 ps | 668 ps | 772 ps (ss_hot) | quench |
+| recharge time, CAT 10 % to 90 % | | 281 ps | 387 ps | 516 ps (ss_hot) | quench |
+| dead time | IBDT = 10 uA | 5.60 ns (ff_cold) | 6.12 ns | 6.58 ns (ss_hot) | quench |
+| dead time | IBDT = 1 uA | | about 48 ns (PULSE width in prodtest1) | | prodtest1 |
+| avalanche charge per event | | | 0.55 pC | | quench |
+| detection threshold sigma, referred to CAT, untrimmed | 30 seeded mismatch samples | | 10.7 mV | | threshold |
+| power, all three rails | 40 Mcounts/s periodic | | 2.54 mW (VDD6 0.93, VDD3 1.44, VDD18 0.17) | | power |
+| power, EN low | | | 34.5 uW | 51.1 uW (ff_hot) | stress |
+| bias inputs | | | IBC 20 uA, IBDT 10 uA | | |
+| QG offset from VPB at rearm | worse of two events | | 0.07 mV | 2.07 mV (ff_cold) | quench |
+| SENSE and QG drift after 1 ms armed | anode below breakdown | | 0.23 mV, -0.005 mV | 0.69 mV (ff_cold) | idle |
+| largest rail current during the allowed ramps | | | 0.49 mA | 0.89 mA (ss_cold) | stress |
+| thick-gate oxide, any device, any time | ramps, events, test pull, EN toggles | | 5.02 V | 5.22 V (ff_cold), limit 5.5 V | stress |
+| 1.8 V gate oxide | as above | | 2.07 V | 2.15 V (ff_cold): over the 1.98 V aim, open | stress |
+| production test count | IBDT = 10 uA, every corner; IBDT = 1 uA at tt | 16 | 16 | 16 | prodtest, prodtest1 |
 
 ## Production test
 With the anode held below breakdown (-18 V in the bench), a rising edge of TEST lets the sequencer

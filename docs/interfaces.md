@@ -37,7 +37,7 @@ VDD18 is absent (the architecture's single lsu3 cannot rest both ways). `lamqr_l
 |---|---|---|
 | lamqr_div | CAT SENSE VRST RSTR3 VDD3 VSS | SENSE = CAT/3 (+-3 %) about its restored level while RSTR3 = 0; RSTR3 = VDD3 connects SENSE to VRST through a PMOS (gate driven by an inverter on VDD3); a weak always-on path SENSE-VRST, far stronger than junction leakage at 85 C, far slower than an event |
 | lamqr_cmp | INP INN OUT EN3 IBC NB VDD3 VSS | INP = SENSE, INN = VREF; OUT rises to VDD3 when INP < INN; EN3 = 0: no current but the NB diode, OUT = 0 |
-| lamqr_kick | KIN ARM3 HOLD3 RSTR3 EN3 QG QX NB VDD3 VSS | kick buffer latches: it fires when KIN is high while ARM3 is high, stays high while KIN stays high until RSTR3 rises, then returns with a slowed edge while QG is clamped; QG clamp to VPB on RSTR3; hold NMOS QX-VSS on HOLD3; weak ~1 MOhm tie QG-VPB; VPB buffer at a tenth of its current while EN3 = 0 |
+| lamqr_kick | KIN ARM3 HOLD3 RSTR3 EN3 QG QX NB VDD3 VSS | kick buffer latches: it fires when KIN is high while ARM3 is high, stays high while KIN stays high until RSTR3 rises, then returns with a slowed edge while QG is clamped; QG clamp to VPB on RSTR3; hold NMOS QX-VSS on HOLD3; weak ~0.3 MOhm tie QG-VPB (one 0.42/20 NMOS); VPB buffer at a tenth of its current while EN3 = 0 |
 | lamqr_sw | CAT QG QX RSTG NB EN3 VDD6 VDD3 VSS | quench NMOS QX-VSS (gate QG) under an NMOS cascode (gate VDD3) to CAT; reset PMOS (gate RSTG) over a PMOS cascode (gate VDD3); keeper mirrored from NB, off while EN3 = 0 |
 | lamqr_dt | GO DTO IBDT VDD18 VSS | DTO rises a set delay after GO rises (current-starved into a MIM C_d, Schmitt trigger); DTO falls within 0.3 ns of GO falling, and only once C_d is reset |
 | lamqr_lsu3 | A Y VDD18 VDD3 VSS | Y = A at 3.3 V; Y = 0 while VDD18 is absent |
