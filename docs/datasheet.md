@@ -45,7 +45,7 @@ corners tt (27 C, nominal rails), ss and ff at 85 C and -40 C with the rails at 
 | reaction time, CAT 200 mV below rest to QG half swing | | 576 ps | 668 ps | 772 ps (ss_hot) | quench |
 | recharge time, CAT 10 % to 90 % | | 281 ps | 387 ps | 516 ps (ss_hot) | quench |
 | dead time | IBDT = 10 uA | 5.60 ns (ff_cold) | 6.12 ns | 6.58 ns (ss_hot) | quench |
-| dead time | IBDT = 1 uA | | about 48 ns (PULSE width in prodtest1) | | prodtest1 |
+| PULSE width (detection to rearm, not the dead time) | IBDT = 1 uA, test pulls | | 48.3 ns | | prodtest1 |
 | avalanche charge per event | | | 0.55 pC | | quench |
 | detection threshold sigma, referred to CAT, untrimmed | 30 seeded mismatch samples | | 10.7 mV | | threshold |
 | power, all three rails | 40 Mcounts/s periodic | | 2.54 mW (VDD6 0.93, VDD3 1.44, VDD18 0.17) | | power |

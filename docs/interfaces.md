@@ -93,8 +93,9 @@ State: an event latch Q, a test latch T, a mask M.
   at SENSE); block benches of the comparator use it at each corner.
 
 ## Block delays against this budget (schematic, block benches)
-Figures from `signoff sim signoff/lamqr.toml BENCH --corner C` on the schematic of the present
-cells, except the lsu6 worst corner: the shift bench ran at all five corners before the last change
+Figures from `signoff sim signoff/lamqr.toml BENCH --corner C` on the schematic. The cmp bench
+was run at tt on the present cell; its ss_hot figure comes from the comparator's all-corner run
+when the cell was last changed, which was not repeated. The lsu6 worst corner: the shift bench ran at all five corners before the last change
 of lsu6 (its replica's current source), and at tt and ff_hot after it (on/off at tt 285/293 ps before, 284/291
 after). The ctl bench was run at tt only. These benches carry no locked row, so `signoff run` does
 not run them.
