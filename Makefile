@@ -8,8 +8,17 @@ BUILD := build
 VENV := $(BUILD)/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq quench test unit signoff venv clean oxide-lines
-all: seq
+.PHONY: all seq layout quench test unit signoff venv clean oxide-lines
+all: seq layout
+
+# The drawn cells: one Magic script each in layout/, writing build/layout/CELL.gds.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/lamqr_*.tcl))
+layout: $(LAYOUTS)
+$(BUILD)/layout/%.gds: layout/%.tcl
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && $(MAGIC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
+	test -s $@
 
 # The production-test sequencer, compiled for ngspice's d_cosim (Icarus, simulation="ivlng").
 seq: $(BUILD)/seq.vvp
@@ -34,7 +43,7 @@ unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
 # signoff run on each configuration, side by side; then the open items and the bench times.
-signoff: seq
+signoff: seq layout
 	@status=0; pids=(); \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
