@@ -256,11 +256,15 @@ def prodtest(wave):
             "pulls": count_edges(time, tpull, high), "pulses": count_edges(time, pulse, high)}
 
 
-def idle(wave, reference=40e-9):
+def idle(wave, settle=5e-9):
     """SENSE - VRST and QG - VPB at the end of a long armed idle (the threshold's and the prebias's
-    offsets after it), and at the reference moment just after arming, in mV; and whether anything
-    fired."""
-    time, sense, vrst, qg, vpb = need(wave, "time", "sense", "vrst", "qg", "vpb")
+    offsets after it), and settle after ARM3 first rises (just after arming), in mV; and whether
+    anything fired."""
+    time, sense, vrst, qg, vpb, arm3 = need(wave, "time", "sense", "vrst", "qg", "vpb", "arm3")
+    if max(arm3) < 1.0:
+        raise MeasureError("ARM3 never rises: the pixel does not arm")
+    armed = first_crossing(time, arm3, max(arm3) / 2, "rise", time[0], "arming (ARM3)")
+    reference = armed + settle
     if time[-1] < 100 * reference:
         raise MeasureError(f"the record ends at {time[-1] * 1e9:.1f} ns: no idle time in it")
 
@@ -270,7 +274,7 @@ def idle(wave, reference=40e-9):
     end = time[-1]
     return {"sense_end_mv": offset(sense, vrst, end), "qg_end_mv": offset(qg, vpb, end),
             "sense_start_mv": offset(sense, vrst, reference), "qg_start_mv": offset(qg, vpb, reference),
-            "idle_ms": (end - reference) * 1e3, "pulses": pulses(wave)}
+            "armed_ns": armed * 1e9, "idle_ms": (end - reference) * 1e3, "pulses": pulses(wave)}
 
 
 BENCHES = {"quench": quench, "power": power, "burst": burst, "sweep": burst, "prodtest": prodtest, "idle": idle}

@@ -126,7 +126,7 @@ XQB  Q RN QB VDD18 VSS lamqr_ctl_nand2 wn=0.42 wpa=0.42 wpb=0.72
 * gates after HB rises (RN, QB, Q), RSTR one: 0.1-0.2 ns apart. R2 at the bottom of the stack: R2
 * is held high only by its delay pair's weak long PMOS, and higher up the stack nodes' swing when
 * DTO falls coupled it 0.34 V above VDD18 (2.23 V gate to body at ff_hot, stress bench)
-XRN  HB ENI DTO R2 RN VDD18 VSS lamqr_ctl_nand4 wn=1.68 wp=0.84
+XRN  HB ENI DTO R3 RN VDD18 VSS lamqr_ctl_nand4 wn=1.68 wp=0.84
 XCLR RN CLR VDD18 VSS lamqr_ctl_inv wn=0.42 wp=0.84
 
 * --- GO = Q & EN, two gates from Q ---
@@ -165,8 +165,7 @@ XHO  HB DTO ENID HOLD VDD18 VSS lamqr_ctl_oai21 wn=1.68 wp=1.68
 * 0.82 ns at ss_cold (gate-chain spread), 0.45 ns at ff_cold
 XDR1 DTO DTOD VDD18 VSS lamqr_ctl_dlyr lgn=0.6 lgp=0.6 cw=0.7 cl=0.55
 * minimum: DTOD's chain must see a light load (t_rst)
-XDRB DTOD DTODB VDD18 VSS lamqr_ctl_inv wn=0.42 wp=0.84
-XRSN DTO DTODB ENI RSTN VDD18 VSS lamqr_ctl_nand3 wn=1.26 wp=0.84
+XRSN DTO R3B ENI RSTN VDD18 VSS lamqr_ctl_nand3 wn=1.26 wp=0.84
 * RST: two gates from DTO (budget 100 ps); drives a level shifter's input
 XRSO RSTN RST VDD18 VSS lamqr_ctl_inv wn=0.84 wp=1.68
 
@@ -175,7 +174,9 @@ XRSO RSTN RST VDD18 VSS lamqr_ctl_inv wn=0.84 wp=1.68
 * and the VRST line has settled from the ~0.4 pC that the restore sank during the recharge, before
 * SENSE is let go. R2 falls two fast gates after DTOD. RSTR then falls three gates after R2
 * (HRN, HB, RSTR). ---
-XR2  DTOD R2 VDD18 VSS lamqr_ctl_dlyr lgn=0.6 lgp=0.6 cw=0.7 cl=0.55
+XR2  DTOD R2 VDD18 VSS lamqr_ctl_dlyr lgn=0.8 lgp=0.8 cw=0.7 cl=0.55
+XR3  R2 R3 VDD18 VSS lamqr_ctl_dlyr lgn=0.4 lgp=0.4 cw=0.42 cl=0.15
+XR3B R3 R3B VDD18 VSS lamqr_ctl_inv wn=0.42 wp=0.84
 
 * --- ARM = X & Xd, X = !Q & !DTO & EN ---
 * from QB and DTOB, off Q's critical node

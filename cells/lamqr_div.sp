@@ -34,7 +34,7 @@ XMR SENSE RB VRST VDD3 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=4 ad=3.48 as=5
 * size because slightly more than half of the switch's channel leaves toward VRST's 2 pF (SENSE
 * within 2 mV of VRST after opening at every corner; ~15 mV per um of dummy width). While armed its
 * channel (~15 fF to RBB) is part of SENSE's load
-XMD SENSE RBB SENSE VDD3 sky130_fd_pr__pfet_g5v0d10v5 w=10.5 l=0.5 nf=4 ad=1.5225 as=2.2837 pd=1.16 ps=6.99
+XMD SENSE RBB SENSE VDD3 sky130_fd_pr__pfet_g5v0d10v5 w=9.7 l=0.5 nf=4 ad=1.4065 as=2.1097 pd=1.16 ps=6.6
 * RB = not RSTR3 (the switch's gate), RBB = RSTR3 delayed (the dummy's): 9/4.5 and 8/4 inverters
 * give ~100 ps edges on the switch's 24 um and the dummy's 10.5 um gates, so the charge splits the
 * same way at every corner (slower edges left SENSE 7 mV low at ff_hot); RSTR3 sees ~25 fF

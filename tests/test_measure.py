@@ -155,21 +155,35 @@ class OtherBenches(unittest.TestCase):
 
 
 class Idle(unittest.TestCase):
-    def wave(self, end=1e-3):
-        time = [0.0, 40e-9, end / 2, end]
-        return {"time": time, "sense": [2.5, 2.48, 2.495, 2.503], "vrst": [2.5] * 4,
-                "qg": [0.5, 0.52, 0.51, 0.499], "vpb": [0.5] * 4, "pulse": [0.0] * 4}
+    def wave(self, end=1e-3, arm3=(0.0, 0.0, 3.3, 3.3, 3.3, 3.3)):
+        # ARM3 rises through 1.65 V at 30 ns; the start figure is read 5 ns later, at 35 ns
+        time = [0.0, 29e-9, 31e-9, 35e-9, end / 2, end]
+        return {"time": time, "sense": [2.5, 2.5, 2.55, 2.48, 2.495, 2.503], "vrst": [2.5] * 6,
+                "qg": [0.5, 0.5, 0.53, 0.52, 0.51, 0.499], "vpb": [0.5] * 6, "pulse": [0.0] * 6,
+                "arm3": list(arm3)}
 
     def test_known_answer_and_sign(self):
         figures = measure.idle(self.wave())
+        self.assertAlmostEqual(figures["armed_ns"], 30.0, delta=1e-6)
         self.assertAlmostEqual(figures["sense_end_mv"], 3.0, delta=1e-6)
         self.assertAlmostEqual(figures["qg_end_mv"], -1.0, delta=1e-6)
         self.assertAlmostEqual(figures["sense_start_mv"], -20.0, delta=1e-6)
+        self.assertAlmostEqual(figures["qg_start_mv"], 20.0, delta=1e-6)
         self.assertEqual(figures["pulses"], 0)
 
     def test_short_record_fails(self):
         with self.assertRaises(measure.MeasureError):
             measure.idle(self.wave(end=1e-6))
+
+    def test_pixel_that_never_arms_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.idle(self.wave(arm3=(0.0,) * 6))
+
+    def test_missing_arm3_fails(self):
+        wave = self.wave()
+        del wave["arm3"]
+        with self.assertRaises(measure.MeasureError):
+            measure.idle(wave)
 
 
 class Files(unittest.TestCase):
