@@ -17,14 +17,14 @@ VMARK mark 0 pulse(0 1 0 50p 50p 50p 200p 300)
 RMARK mark 0 1k
 
 .tran 10p 1m 0 5u
-.save v(cat) v(xpix.sense) v(vrst) v(xpix.qg) v(xpix.xkick.vpb) v(pulse) v(xpix.arm3)
+.save v(cat) v(xpix.sense) v(vrst) v(xpix.qg) v(xpix.vpb) v(pulse) v(xpix.arm3)
 .control
 run
 let cat = v(cat)
 let sense = v(xpix.sense)
 let vrst = v(vrst)
 let qg = v(xpix.qg)
-let vpb = v(xpix.xkick.vpb)
+let vpb = v(xpix.vpb)
 let pulse = v(pulse)
 let arm3 = v(xpix.arm3)
 set wr_singlescale

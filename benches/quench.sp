@@ -26,13 +26,13 @@ CRAMP ramp 0 1p
 RRAMP ramp 0 1g
 BPH ph 0 V = (v(ph1) > 0.5 || (v(ramp) > 0.5 && v(ramp) < 0.6)) ? 1 : 0
 .tran 5p 90n 0 5p
-.save v(cat) v(xpix.qg) v(pulse) v(xpix.arm3) v(xpix.xkick.vpb) i(v.xspad.vav) i(v6) v(ph)
+.save v(cat) v(xpix.qg) v(pulse) v(xpix.arm3) v(xpix.vpb) i(v.xspad.vav) i(v6) v(ph)
 .control
 run
 let cat = v(cat)
 let qg = v(xpix.qg)
 let arm3 = v(xpix.arm3)
-let vpb = v(xpix.xkick.vpb)
+let vpb = v(xpix.vpb)
 let iav = i(v.xspad.vav)
 let i6 = -i(v6)
 let ph = v(ph)

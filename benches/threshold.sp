@@ -25,12 +25,12 @@ RRSTR rstrs rstr3 1k
 VCAT cats 0 PWL(0 {vdd6} 21n {vdd6} 21.1n {vdd6 - 0.06} 23n {vdd6 - 0.06} 23.1n {vdd6} 25n {vdd6} 425n {vdd6 - 0.4})
 RCAT cats cat 50
 XDIV cat sense vrst rstr3 vdd3 0 lamqr_div
-XCMP sense vref out en3 ibc nb vdd3c 0 lamqr_cmp
-* OUT's load ("LAMQR block interfaces and timing contract", Loads and drives): the kick buffer's
-* input (nfet 6/0.5, pfet 4/0.5), the down-shifter's (nfet 1/0.5, pfet 2/0.5) and 5 fF of wire
-XLKN kl out 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XLKP kl out vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLDN dl out 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCMP sense vref out kx en3 ibc nb vdd3c 0 lamqr_cmp
+* loads: KX the kick gate's input (nfet 8/0.5, pfet 1/0.5), OUT the down-shifter's
+* (nfet 0.7/0.6, pfet 2/0.5) and 5 fF of wire
+XLKN kl kx 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLKP kl kx vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLDN dl out 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=0.6 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XLDP dl out vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 CLW out 0 5f
 .save v(cat) v(sense) v(out) v(vdd3) i(vdd3c)

@@ -24,4 +24,13 @@ XMKE KS EN3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 * current, and the recharge overshoot sunk back in ~2 ns by reverse conduction
 XMKD KG KG VDD6 VDD6 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMK  RX KG VDD6 VDD6 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* reset turn-off compensation
+* MR's overlap couples ~35 fC into RX and CAT after it cuts off; CB falls from VDD6 to VDD3
+* once RSTG passes the same cutoff and takes it back through CM
+* PMOS 4/0.5 holds CB at VDD6 during the reset; ~4.7 kOhm and CM: CB falls with tau ~0.1 ns
+XMCB CB RSTG VDD6 VDD6 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRCB CB VDD3 VSS sky130_fd_pr__res_high_po w=0.35 l=5
+* CM ~18 fF (2.9 x 2.9 um), bottom plate on the driven side CB
+XCM RX CB sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
 .ends lamqr_sw
