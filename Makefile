@@ -6,9 +6,9 @@ SHELL := /bin/bash
 PYTHON ?= python3
 BUILD := build
 VENV := $(BUILD)/venv
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq layout quench test unit signoff venv clean oxide-lines
+.PHONY: all seq layout quench test unit signoff venv clean oxide-lines crossings
 all: seq layout
 
 # The drawn cells: one Magic script each in layout/, writing build/layout/CELL.gds.
@@ -58,6 +58,13 @@ signoff: seq layout
 	exit $$status
 
 test: unit signoff
+
+# Each block's shortest bench and the pixel's quench and idle at the crossings beyond the locked
+# corners (signoff/crossings.toml), once, outside CI; the table lands in build/crossings/spec.
+CROSSINGS := ss_cold_rclow,ff_hot_low,rails_apart,sf,fs
+CROSSING_BENCHES := cmp threshold stability shift dt ctl div_restore kick_edge sw_paths quench idle
+crossings: seq layout
+	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings
 
 # The gate-oxide sections of the level-shifter benches, rewritten from the cells (after a cell changes).
 oxide-lines:

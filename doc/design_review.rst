@@ -1,0 +1,194 @@
+LAMQR design review table
+=========================
+
+Each fault found in the plan and in the first cut, with its failing case, its severity, the fix or
+the reason for none, and the test or run that covers it. Three reviews fed the table: the review of
+the plan (R1 to R10), the second review of the plan (cases 1 to 5) and the review of the first cut
+(F1 to F5). The results come from @RUN@, unless a row names another run.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 25 8 25 17
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - run that covers it, and its result
+   * - R1
+     - QG never returns to its prebias after being clamped
+     - second and later avalanches: lifting QG from VSS through the prebias pair takes
+       microseconds, so the next kick peaks low and the fall slows
+     - serious
+     - QG is clamped to VPB, a buffered, MIM-decoupled replica line, never to VSS
+     - quench (photon 2 0.5 ns after PULSE falls), project row qg_at_rearm: @R1@
+   * - R2
+     - the kick fires again when the hold ends
+     - every event: SENSE still below VREF at the end of the hold, so the kick fights the
+       recharge and drags QG below VSS
+     - serious
+     - the restore closes at HOLD3's rise and holds SENSE through the recharge; the kick fires
+       only while ARM3; the latch clears only with DET low
+     - quench: project row qg_floor and locked row function: @R2@
+   * - R3
+     - nothing arms the pixel at EN rising
+     - every EN rising: a false count from an unrestored SENSE
+     - serious
+     - EN = 0 holds HOLD3 and RSTR3; EN rising runs the recharge and restore with PULSE and the
+       kick masked, then arms
+     - every pixel bench starts from EN = 0 with a real edge and no .ic; idle, project row
+       idle_no_count: @R3@
+   * - R4
+     - rail order overstresses oxide; VDD18 last leaves a crowbar
+     - VDD6 up with VDD3 low: 6.3 to 6.9 V across cascode gates
+     - serious
+     - datasheet rule VDD3 >= VDD6 - 5.0 V; shifters rest in the disabled state while VDD18 is
+       absent
+     - stress: locked row oxide_stress, project rows rail_crowbar and oxide_1v8: @R4@
+   * - R5
+     - RSTG cannot reach VDD3 through a PMOS-cascoded shifter
+     - recharge at ss_cold with ~1.6 V of gate drive left
+     - serious
+     - lamqr_lsu6 ends in a VDD3-VDD6 inverter whose NMOS sits in an isolated p-well
+     - quench at every corner (recharge_time); the rails-apart crossing (VDD6 low, VDD3 high, ss
+       at 85 C) in make crossings: @R5@
+   * - R6
+     - comparator budget against the fall time
+     - ss_cold: an input pair sized for the offset with a mirror load gives 550 to 650 ps
+     - serious
+     - low-gain preamp with resistor loads, quench path >= 7 mA at ss_cold
+     - quench (fall_time, reaction_time), threshold over 30 samples (threshold_sigma): @R6@
+   * - R7
+     - a photon during recharge is blind, fed, and races the latch
+     - avalanche while the reset is on: lost count or a double count
+     - serious
+     - start of recharge to armed kept short; DET accepted once RSTR has fallen; C_d minimum reset
+     - burst (function_typical), sweep (photon_in_recharge): @R7@
+   * - R8
+     - the 125 Mcounts/s stretch is missed by the plan's timeline
+     - tt: 8.5 ns to rearm gives 117 Mcounts/s
+     - stretch
+     - dead time 6.0 ns typical; recharge to armed at most 1.3 ns
+     - model periodic_mcps (not built yet, signoff/pending); quench dead_time: @R8@
+   * - R9
+     - CI time overruns 30 minutes
+     - prodtest at five corners plus faults on it: 35 to 50 minutes
+     - minor
+     - faults aim at short benches; configurations run side by side; bench times printed
+     - make test prints each bench's time and the total: @R9@
+   * - R10
+     - disabled power and an open IBDT
+     - EN = 0: keeper into the hold NMOS, up to 69 uW; open IBDT: stuck in hold
+     - minor
+     - keeper off while disabled; an open IBDT leaves CAT held with PULSE high
+     - stress, project row disabled_power: @R10@
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 25 8 25 17
+
+   * - case
+     - finding
+     - failing case
+     - severity
+     - fix
+     - run that covers it, and its result
+   * - 1
+     - VDD3 up with VDD6 at 0 V forward-biases the isolated p-well
+     - VDD3 first: the p-well at VDD3 into its deep n-well at 0 V
+     - serious
+     - datasheet rule VDD6 >= VDD3 - 0.3 V; lamqr_lsu6 carries its well diodes
+     - stress, project row rail_crowbar: @C1@
+   * - 2
+     - a photon during recharge can raise DET before the latch clears
+     - lost or merged count
+     - serious
+     - the event latch sets by level, so a DET high at arming starts a new event
+     - sweep, project row photon_in_recharge: @C2@
+   * - 3
+     - HOLD3 drives both the hold NMOS and the QG clamp
+     - the hold must let go at DTO while the clamp stays closed through the restore
+     - serious
+     - lamqr_kick's QG clamp follows RSTR3, the hold NMOS HOLD3
+     - quench, project rows qg_at_rearm and qg_floor: @C3@
+   * - 4
+     - QG and SENSE float while armed
+     - junction leakage walks the threshold and the prebias over a long idle
+     - serious
+     - weak always-on ties QG-VPB and SENSE-VRST
+     - idle, project rows idle_sense and idle_qg: @C4@
+   * - 5
+     - production test fails good pixels at a long dead time
+     - IBDT = 1 uA: pulls arrive before the pixel rearms
+     - serious
+     - the sequencer waits for the count to move and PULSE to fall, with a time-out
+     - prodtest1, project row production_test_slow: @C5@
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 25 8 25 17
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - run that covers it, and its result
+   * - F1
+     - threshold after rearm: the threshold at CAT sits near 75 mV, not 200 mV, for tens of
+       microseconds after each rearm
+     - CAT overshoots VDD6 when the reset PMOS turns off (its overlap charge, ~35 fC), then sags
+       below VDD6 until the keeper, in triode, matches the switch's prebias current; SENSE was
+       released after the reset ended, so it followed CAT: 38 to 53 mV below VRST (tt, ss_cold,
+       ff_cold)
+     - serious
+     - SENSE is released while the reset PMOS still holds CAT (lamqr_ctl: RSTR falls first, RST
+       0.3 ns later); the keeper runs near weak inversion at 8 uA (20/0.5), so CAT rests within
+       ~20 mV of VDD6; lamqr_sw takes the reset PMOS's turn-off charge back through a MIM driven
+       from a node that falls as RSTG rises; the restore dummy is sized for CAT held at release
+     - idle, project rows idle_sense_start (5 ns after arming, within 15 mV) and idle_sense (after
+       1 ms, within 10 mV), every corner; planted fault reset_ends_before_release caught by
+       idle_sense_start: @F1@
+   * - F2
+     - idle bench step: the idle bench's 5 us maximum step gives wrong answers
+     - a count with no photon at ss_cold and ff_cold, CAT near VSS for ~1 us after EN at tt
+     - serious
+     - a pulse train on a spare node puts a breakpoint every 50 ps over the first 60 ns (the
+       enable sequence), free steps after; checked against a 20 ps maximum step over 400 ns
+     - idle, project row idle_no_count, every corner: @F2@
+   * - F3
+     - mismatch count without a photon: the pixel counts with no photon under mismatch
+     - quench bench, 16 samples at tt: one sample fires ~30 ns after arming (switch 0.98 uA against
+       a keeper delivering 0.20 uA in triode)
+     - serious
+     - as F1
+     - quench over 30 fixed-seed samples (project row function_mismatch, exactly 2 in every
+       sample) and idle over 30 samples (idle_no_count_mismatch): @F3@
+   * - F4
+     - comparator budget and extraction margin: the quench path has no margin for extraction
+     - comparator 513 / 576 ps (tt / ss_hot) against 250 / 400 ps, recovery 2.4 ns against
+       1.5 ns; fall 740 ps at ss_hot against 800 ps before drawn capacitance
+     - serious
+     - the kick gate takes the comparator's second-stage node KX directly (two inverters off the
+       critical path), stage 2's pull-up x4.5, a stronger kick gate and driver, the reset
+       turn-off compensation; five recorded attempts at a faster comparator topology failed
+       (Design failures)
+     - cmp bench, project rows comparator_delay_typical, comparator_delay and comparator_recovery;
+       quench at every corner on the extracted core: @F4@
+   * - F5
+     - stability bench: the VPB follower is a feedback amplifier with no stability run
+     - no bench
+     - serious
+     - the follower's sense input is its own port (VPBS), joined to VPB in the pixel, so the loop
+       can be broken at the output with the pixel's load on it
+     - stability at every corner, locked row vpb_stability (at least 60 degrees): @F5@

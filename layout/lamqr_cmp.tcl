@@ -1,0 +1,418 @@
+load lamqr_cmp -force
+snap internal
+
+proc g {v} { return [expr {round($v * 200) / 200.0}] }
+
+# device sizes come from the schematic: w (a finger), l, fingers (nf times m)
+set schematic [open [file join [file dirname [file normalize [info script]]] .. cells lamqr_cmp.sp]]
+set sizes [dict create]
+foreach line [split [read $schematic] "\n"] {
+    if {![regexp {^X(\S+)\s} $line -> name]} continue
+    set nf 1
+    set m 1
+    regexp {\snf=([0-9.]+)} $line -> nf
+    regexp {\sm=([0-9]+)} $line -> m
+    if {[regexp {\sw=([0-9.]+)\s+l=([0-9.]+)} $line -> w l]} {
+        dict set sizes X$name [list [format %g [g [expr {$w / $nf}]]] [format %g $l] [expr {$nf * $m}]]
+    }
+}
+close $schematic
+# dummies: the pair's unit
+foreach d {XDA1 XDA2 XDB1 XDB2} { dict set sizes $d [dict get $sizes XM1A] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+
+# square contact of side s centred at x y, with its two metals
+proc via {x y s lower cut upper {pad 0}} {
+    set h [expr {$s / 2.0}]
+    set p [expr {$h + $pad}]
+    rect $lower [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    rect $upper [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    rect $cut [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+proc via1 {x y} { via $x $y 0.26 metal1 via1 metal2 0.03 }
+proc via2 {x y} { via $x $y 0.28 metal2 via2 metal3 0.045 }
+proc via3 {x y} { via $x $y 0.32 metal3 via3 metal4 0.03 }
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    label $name c $layer
+    port make
+}
+
+# kit device centred at cx cy; gate contacts on side (n or s), strips run the other way
+proc mos {name cell w l nf cx cy side} {
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [g $cx]um [g $cy]um
+    identify $name
+    set fb [cellname list property $cell FIXED_BBOX]
+    set pitch [expr {$l + 0.29}]
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend strips [expr {$cx + ($i - $nf / 2.0) * $pitch}]
+    }
+    # gate strap over every finger's contact
+    set half [expr {(($nf - 1) * $pitch + $l) / 2.0}]
+    if {$side eq "n"} {
+        set y1 [expr {$cy + $w / 2.0 + 0.21}]; set y2 [expr {$cy + $w / 2.0 + 0.45}]
+        set send [expr {$cy - $w / 2.0}]
+    } else {
+        set y1 [expr {$cy - $w / 2.0 - 0.45}]; set y2 [expr {$cy - $w / 2.0 - 0.21}]
+        set send [expr {$cy + $w / 2.0}]
+    }
+    rect metal1 [expr {$cx - $half}] $y1 [expr {$cx + $half}] $y2
+    return [dict create cx $cx gy [expr {($y1 + $y2) / 2.0}] strips $strips send $send \
+        ringx [expr {$cx + [lindex $fb 0] * 0.005}] \
+        ringlo [expr {$cy + [lindex $fb 1] * 0.005}] \
+        ringhi [expr {$cy + [lindex $fb 3] * 0.005}]]
+}
+
+# m1 riser from y1 to a via1 on the met2 track at y2
+proc riser {x y1 y2} {
+    rect metal1 [expr {$x - 0.115}] [expr {min($y1, $y2)}] [expr {$x + 0.115}] [expr {max($y1, $y2)}]
+    via1 $x $y2
+}
+
+# ---- rows, top to bottom: each between its gate channel and its strip channel ----
+# a channel is a list of lanes; nets in one lane share its height, apart in x
+# R1: stage-2 PMOS, KX's pull-up first; R2: cascodes, stage-2 pair and tail, KX's pull-downs;
+# R3, R4: the input pair, ABBA over BAAB between dummies; R5: stage-1 tail and enable
+set rows {
+    R1 {
+        type pfet gates up x0 @R1
+        above {EN3 DA KX Y DB}
+        below {VDD3 DA KX Y OUT D8 DB ENB ENBD}
+        devs {
+            XEDP  EN3 {ENBD VDD3}
+            XIBP  Y   {VDD3 OUT VDD3}
+            XIAP  KX  {Y VDD3}
+            XM5   DA  {KX VDD3}
+            XMDU  EN3 {VDD3 DA}
+            XMDA  DA  {DA VDD3}
+            XMDB  DB  {VDD3 DB}
+            XM7   DB  {D8 VDD3}
+            XEIP  EN3 {VDD3 ENB}
+        }
+    }
+    R2 {
+        type nfet gates down x0 0
+        above {{OUT C1P} {Y OP} {KX DB} DA {D8 ON} C1N T2 T2S NB VSS}
+        below {{Y VDD3} {KX OP} ON {ENBD EN3} {D8 NB}}
+        devs {
+            XIBN  Y    {OUT VSS}
+            XIAN  KX   {VSS Y}
+            XM6   D8   {VSS KX}
+            XMXD  ENBD {KX VSS}
+            XM8   D8   {D8 VSS}
+            XMC1  VDD3 {C1P OP C1P}
+            XMA   OP   {DA T2}
+            XMB   ON   {T2 DB}
+            XMC2  VDD3 {C1N ON C1N}
+            XME2  EN3  {T2 T2S}
+            XMT2  NB   {T2S VSS T2S VSS}
+            XMB0  NB   {NB VSS}
+        }
+    }
+    R3 {
+        type nfet gates down x0 8.8
+        above {VSS T1 C1P C1N}
+        below {INP INN VSS}
+        devs {
+            XDA1  VSS {VSS VSS VSS}
+            XM1A  INP {T1 C1P T1}
+            XM2A  INN {T1 C1N T1}
+            XM2B  INN {T1 C1N T1}
+            XM1B  INP {T1 C1P T1}
+            XDA2  VSS {VSS VSS VSS}
+        }
+    }
+    R4 {
+        type nfet gates up x0 8.8
+        above {INP INN VSS}
+        below {VSS T1 C1P C1N}
+        devs {
+            XDB1  VSS {VSS VSS VSS}
+            XM2C  INN {T1 C1N T1}
+            XM1C  INP {T1 C1P T1}
+            XM1D  INP {T1 C1P T1}
+            XM2D  INN {T1 C1N T1}
+            XDB2  VSS {VSS VSS VSS}
+        }
+    }
+    R5 {
+        type nfet gates down x0 4.0
+        above {T1 T1S VSS ENB ENBD}
+        below {EN3 NB}
+        devs {
+            XEDN  EN3 {ENBD VSS}
+            XME1  EN3 {T1 T1S}
+            XMT1  NB  {VSS T1S VSS T1S VSS}
+            XEIN  EN3 {ENB VSS}
+        }
+    }
+}
+# R1 starts where its diodes come over the stage-2 pair
+set r1x0 3.0
+
+proc cellof {type name up} {
+    global sizes
+    lassign [dict get $sizes $name] w l nf
+    return [magic::gencell_makecell sky130::sky130_fd_pr__${type}_g5v0d10v5 \
+        w $w l $l nf $nf topc $up botc [expr {!$up}] viagl 100]
+}
+
+set tp 0.7
+set ytrack [dict create]
+set devs [dict create]
+set y -3.0
+set chans {}
+dict for {r row} $rows {
+    set type [dict get $row type]
+    set up [expr {[dict get $row gates] eq "up"}]
+    set isp [expr {$type eq "pfet"}]
+    # channel above
+    set i 0
+    foreach lane [dict get $row above] {
+        foreach net $lane { dict set ytrack ${r}a,$net [expr {$y - $i * $tp}] }
+        incr i
+    }
+    lappend chans ${r}a
+    set last [expr {$y - ($i - 1) * $tp}]
+    set top [expr {$last - ($isp ? 1.475 : 1.2)}]
+    set x [dict get $row x0]
+    if {$x eq "@R1"} { set x $r1x0 }
+    set bot 0
+    foreach {name gate nets} [dict get $row devs] {
+        lassign [dict get $sizes $name] w l nf
+        set cell [cellof $type $name $up]
+        set fb [cellname list property $cell FIXED_BBOX]
+        set cx [expr {$x - [lindex $fb 0] * 0.005}]
+        set cy [expr {$top - [lindex $fb 3] * 0.005}]
+        set d [mos $name $cell $w $l $nf $cx $cy [expr {$up ? "n" : "s"}]]
+        dict set d gate $gate
+        dict set d nets $nets
+        dict set d row $r
+        dict set d isp $isp
+        dict set d gch [expr {$up ? "${r}a" : "${r}b"}]
+        dict set d sch [expr {$up ? "${r}b" : "${r}a"}]
+        dict set devs $name $d
+        set x [expr {$cx + [lindex $fb 2] * 0.005 + 0.9}]
+        set bot [expr {min($bot, [dict get $d ringlo])}]
+    }
+    dict set rowend $r $x
+    # channel below
+    set y [expr {$bot - ($isp ? 1.275 : 1.0)}]
+    set i 0
+    foreach lane [dict get $row below] {
+        foreach net $lane { dict set ytrack ${r}b,$net [expr {$y - $i * $tp}] }
+        incr i
+    }
+    lappend chans ${r}b
+    set y [expr {$y - ($i - 1) * $tp - 1.1}]
+}
+set ybottom [expr {$y + 1.1}]
+
+# risers from every terminal to its track; each track spans its terminals
+set span [dict create]
+proc reach {key x} {
+    global span
+    if {[dict exists $span $key]} {
+        lassign [dict get $span $key] a b
+        dict set span $key [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+    } else {
+        dict set span $key [list $x $x]
+    }
+}
+dict for {name d} $devs {
+    set gch [dict get $d gch]
+    set sch [dict get $d sch]
+    set x [dict get $d cx]
+    riser $x [dict get $d gy] [dict get $ytrack $gch,[dict get $d gate]]
+    reach $gch,[dict get $d gate] $x
+    foreach sx [dict get $d strips] net [dict get $d nets] {
+        riser $sx [dict get $d send] [dict get $ytrack $sch,$net]
+        reach $sch,$net $sx
+    }
+    set body [expr {[dict get $d isp] ? "VDD3" : "VSS"}]
+    set rx [dict get $d ringx]
+    set ty [dict get $ytrack $sch,$body]
+    if {$ty > [dict get $d ringhi]} {
+        riser $rx [expr {[dict get $d ringhi] - 0.4}] $ty
+    } else {
+        riser $rx [expr {[dict get $d ringlo] + 0.4}] $ty
+    }
+    reach $sch,$body $rx
+}
+proc at {dev {off 0}} {
+    global devs
+    return [expr {[dict get $devs $dev cx] + $off}]
+}
+proc ring {dev {off 0}} {
+    global devs
+    return [expr {[dict get $devs $dev ringx] + $off}]
+}
+
+# ---- resistors and capacitors above the rows ----
+# loads side by side, same orientation: VDD3 at the top, OP and ON at the bottom
+lassign [dict get $sizes XR1] rw rl
+set rcell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
+    w $rw l $rl wmax $rw]
+set rfb [cellname list property $rcell FIXED_BBOX]
+set rhh [expr {[lindex $rfb 3] * 0.005}]
+set rhw [expr {[lindex $rfb 2] * 0.005}]
+set rx1 [at XMA -1.0]
+set rx2 [expr {$rx1 + 2 * $rhw + 0.9}]
+set ry [expr {2.2 + $rhh}]
+# taps: a met3 drop from a plate or a resistor end down to the net's first track
+set taps {}
+foreach {name x net} [list XR1 $rx1 OP XR2 $rx2 ON] {
+    box 0 0 0 0
+    getcell $rcell child 0 0 parent [g $x]um [g $ry]um
+    identify $name
+    rect metal1 [expr {$x - 0.15}] 1.14 [expr {$x + 0.15}] [expr {$ry - $rhh + 0.8}]
+    via1 $x 1.3
+    via2 $x 1.3
+    lappend taps [list $net $x 1.3]
+    rect metal1 [expr {$x - 0.15}] [expr {$ry + $rhh - 0.8}] [expr {$x + 0.15}] [expr {$ry + $rhh + 0.86}]
+    via1 $x [expr {$ry + $rhh + 0.7}]
+}
+set xv [expr {$rx1 - $rhw - 0.9}]
+set yv [expr {$ry + $rhh + 0.7}]
+rect metal2 [expr {$xv - 0.185}] [expr {$yv - 0.16}] [expr {$rx2 + 0.16}] [expr {$yv + 0.16}]
+via2 $xv $yv
+lappend taps [list VDD3 $xv $yv]
+
+# IBC resistor: IBC at the top, NB at the bottom
+lassign [dict get $sizes XRIB] bw bl
+set bcell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
+    w $bw l $bl wmax $bw]
+set bhh [expr {[lindex [cellname list property $bcell FIXED_BBOX] 3] * 0.005}]
+set xb [expr {$rx2 + 2 * $rhw + 2.0}]
+set yb [expr {2.2 + $bhh}]
+box 0 0 0 0
+getcell $bcell child 0 0 parent [g $xb]um [g $yb]um
+identify XRIB
+rect metal1 [expr {$xb - 0.15}] 1.14 [expr {$xb + 0.15}] [expr {$yb - $bhh + 0.8}]
+via1 $xb 1.3
+via2 $xb 1.3
+lappend taps [list NB $xb 1.3]
+rect metal1 [expr {$xb - 0.15}] [expr {$yb + $bhh - 0.8}] [expr {$xb + 0.15}] [expr {$yb + $bhh + 0.86}]
+via1 $xb [expr {$yb + $bhh + 0.7}]
+set yibc [expr {$yb + $bhh + 0.7}]
+
+# MIMs: the NB filter and the enable kick canceller right of the IBC resistor, the ENBD delay
+# at the left over its inverter
+proc mim {name top bottom x} {
+    global sizes taps
+    lassign [dict get $sizes $name] cw cl
+    set hc [expr {$cw / 2.0}]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cw l $cl]
+    set cx [expr {$x + $hc + 0.93}]
+    set cy [expr {0.65 + $hc}]
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [g $cx]um [g $cy]um
+    identify $name
+    # top plate: met4 from the middle of the plate; bottom plate: the contact strip at the right
+    set xt [expr {$cx - 0.73}]
+    set xo [expr {$cx + $hc + 0.67}]
+    set ht [expr {min(0.5, $hc - 0.4)}]
+    rect metal4 [expr {$xt - $ht}] -1.5 [expr {$xt + $ht}] [expr {$cy - $hc + 0.6}]
+    rect metal4 [expr {$xo - 0.24}] -1.5 [expr {$xo + 0.24}] [expr {$cy - $hc}]
+    via3 $xt -1.2
+    via3 $xo -1.2
+    lappend taps [list $top $xt -1.2] [list $bottom $xo -1.2]
+    return [expr {$cx + $hc + 0.93 + 1.8}]
+}
+set x [mim XCNB NB VSS [expr {$xb + 2.5}]]
+mim XCNK NB ENB $x
+mim XCED ENBD VSS [ring XEDP -1.0]
+
+# ---- met3 drops: one for each net over all its channels, at a hand-picked place ----
+set drop [dict create \
+    INP  [ring XM1A -0.45] \
+    INN  [ring XDA2 -0.45] \
+    T1   [at XM2B 0.5] \
+    C1P  [ring XMC1 0.3] \
+    C1N  [ring XME2 -0.45] \
+    OP   $rx1 \
+    ON   $rx2 \
+    DA   [at XMDA 0.5] \
+    DB   [at XMDB 0.5] \
+    KX   [at XM5 -0.9] \
+    Y    [at XIAP -0.9] \
+    D8   [at XM8 0.9] \
+    OUT  [at XIBP] \
+    ENB  [at XEIP 1.8] \
+    ENBD [ring XEDP 0.45] \
+    EN3  [at XMB0 -0.3] \
+    NB   [ring XMB0 -0.45] \
+    VDD3 [ring XMC2 -0.45] \
+    VSS  [ring XDA2 3.0] \
+]
+set drops {}
+dict for {net x} $drop {
+    set ys {}
+    foreach ch $chans {
+        if {[dict exists $ytrack $ch,$net]} {
+            set y [dict get $ytrack $ch,$net]
+            reach $ch,$net $x
+            via2 $x $y
+            lappend ys $y
+        }
+    }
+    set lo [tcl::mathfunc::min {*}$ys]
+    set hi [tcl::mathfunc::max {*}$ys]
+    rect metal3 [expr {$x - 0.15}] [expr {$lo - 0.185}] [expr {$x + 0.15}] [expr {$hi + 0.185}]
+    lappend drops [list $net $x $lo $hi]
+}
+foreach t $taps {
+    lassign $t net x ytop
+    foreach ch $chans {
+        if {[dict exists $ytrack $ch,$net]} break
+    }
+    set y [dict get $ytrack $ch,$net]
+    reach $ch,$net $x
+    via2 $x $y
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.185}] [expr {$x + 0.15}] [expr {$ytop + 0.185}]
+    lappend drops [list $net $x $y $ytop]
+}
+# drops closer than 0.8 um must not share a stretch of height
+foreach a $drops {
+    foreach b $drops {
+        lassign $a na xa la ha; lassign $b nb xo lb hb
+        if {$na ne $nb && $xa < $xo && abs($xa - $xo) < 0.8 && $la < $hb + 0.5 && $lb < $ha + 0.5} {
+            error "drops $na and $nb overlap at x [format %.2f $xa] and [format %.2f $xo]"
+        }
+    }
+}
+# tracks; nets sharing a lane must stay 0.8 um apart
+dict for {key ext} $span {
+    lassign $ext a b
+    set y [dict get $ytrack $key]
+    rect metal2 [expr {$a - 0.16}] [expr {$y - 0.16}] [expr {$b + 0.16}] [expr {$y + 0.16}]
+}
+dict for {ka ea} $span {
+    dict for {kb eb} $span {
+        if {$ka >= $kb} continue
+        if {[dict get $ytrack $ka] != [dict get $ytrack $kb]} continue
+        lassign $ea a1 a2; lassign $eb b1 b2
+        if {$a1 < $b2 + 0.8 && $b1 < $a2 + 0.8} { error "tracks $ka and $kb share a lane" }
+    }
+}
+
+# ports on their tracks
+foreach {net key} {INP R3b,INP INN R3b,INN OUT R1b,OUT KX R2a,KX EN3 R5b,EN3 NB R5b,NB
+                   VDD3 R1b,VDD3 VSS R5a,VSS} {
+    lassign [dict get $span $key] a b
+    set y [dict get $ytrack $key]
+    pin $net metal2 [expr {$a - 0.16}] [expr {$y - 0.16}] [expr {$a + 0.5}] [expr {$y + 0.16}]
+}
+pin IBC metal2 [expr {$xb - 0.16}] [expr {$yibc - 0.16}] [expr {$xb + 1.0}] [expr {$yibc + 0.16}]
+
+select top cell
+gds write lamqr_cmp.gds
+quit -noprompt

@@ -139,3 +139,72 @@ runs on the schematic at the corner named.
     tens of picoseconds while the gate is at VDD18 (2.13 to 2.15 V at ff, stress bench). With the
     lsu6 delay line (item 30) and lsd (item 41) this is the third recorded attempt; the row stays
     open in signoff/pending.
+
+## Rest state, quench path and the drawn core
+49. **Threshold near 75 mV after each rearm (review of the first cut, F1).** The reset PMOS's
+    overlap couples ~35 fC into RX and CAT as it turns off, so CAT overshot VDD6 by 55 to 110 mV;
+    then the 2/2 keeper, in triode at 5 uA (about 20 uS), let CAT sag 40 to 60 mV below VDD6 under
+    the switch's ~1 uA prebias. SENSE was released after the reset had ended and followed CAT: 38
+    to 53 mV below VRST (idle on a 20 ps step, tt, ss_cold, ff_cold). A 20/0.5 keeper alone kept
+    the sag near 20 mV but not the overshoot. Fixed by releasing SENSE while the reset PMOS still
+    holds CAT (lamqr_ctl: RSTR falls, RST 0.3 ns later), the keeper at 8 uA near weak inversion,
+    and the restore dummy resized for CAT held at release (10.5 to 9.7 um). The planted fault
+    reset_ends_before_release brings the old order back: -19 to -23 mV (idle, tt and ss_cold).
+50. **The honest fall time missed its row.** With the threshold back at 200 mV the comparator
+    fires later: fall at ss_hot rose from 740 to 826 ps (quench, schematic), against 800 ps. The
+    first cut had met the row only because of item 49.
+51. **Idle bench step (F2).** The 5 us maximum step counted pulses with no photon. One maximum
+    step cannot serve both the enable sequence and 1 ms of idle, so a pulse train on a spare node
+    puts breakpoints over the first 60 ns. At 20 ps apart a run took 3 minutes, and the
+    backward-Euler step that ngspice takes after each breakpoint moved SENSE by 3 mV against a
+    20 ps maximum step; at 100 ps apart it differed by 2 to 3 mV at ss_cold and ff_cold; at 50 ps
+    it agrees within about 1 mV at every corner checked, in 15 s.
+52. **Comparator redesigns that did not beat the first cut (F4).** Four topologies were tried on
+    the schematic before the quench path was reworked: a mirror into the output against a fixed
+    sink from NB (487 to 673 ps at tt, the output node ~13 fF and slewing at 6 mV/ps); a five-
+    transistor second stage driving one inverter (438 ps at tt with a light kick input, 491 ps
+    with the real one, pixel fall 605 to 584 ps only, its PMOS mirror still sourcing 50 uA 250 ps
+    after the crossing); three stages into a PMOS pair (483 to 746 ps, each resistor stage ~50 ps,
+    PMOS gates short of swing at ss where VDD3 - VREF is 0.7 V); one telescopic stage with a PMOS
+    load (590 to 860 ps). A 120-point size search on the first cut reached 486 ps. The second
+    stage of the first cut also runs its 1/0.5 PMOS diode near triode at idle (2.0 V at 60 uA),
+    so the slow mirror path fights the event edge.
+53. **What reached the quench budget instead.** The kick gate now takes the second stage's push-
+    pull node KX, so the two output inverters leave the critical path (only the down-shifter
+    needs OUT): 30 ps at ss_hot with the kick gate's PMOS cut to 1/0.5. Stage 2's pull-up x6
+    gained 62 ps but drew 421 uA at ff_hot against the 400 uA budget; a x1.5 / x4 pull-down split
+    saved the current but cost 30 ps; x4.5 (M5 4.5/0.5) with a 24/0.5 driver and an 8/0.5 over
+    12/0.5 kick gate keeps 394 uA at ff_hot and gives 678 ps at ss_hot (schematic, with the
+    compensation of item 54). The comparator's own rows (OUT at 250 / 400 ps, recovery 1.5 ns)
+    stay missed.
+54. **Reset turn-off compensation overshot.** The first node CB (a 4/0.5 PMOS on RSTG against
+    14 kOhm, with 37 fF onto RX) fell with a 0.6 ns time constant: its charge arrived after the
+    keeper had already absorbed the kick and pulled CAT 140 mV below rest at enable (idle
+    sense_start -37 mV at tt, -51 mV at ss_hot). Fixed with ~4.7 kOhm and 18 fF: CB falls with the
+    kick, sense_start -0.5 to 7.5 mV over the corners (schematic).
+55. **Quench current row at ss_hot.** The quench path carries 6.71 mA at ss_hot with QG at 2.5 V
+    and CAT at 1 V (sw_paths, schematic and extracted alike); the block budget of 7 mA is an
+    ss_cold figure (9.64 mA there). lamqr_sw's own row is therefore the reset path's current
+    (2.55 mA worst, ss_hot, against 2.2 mA).
+56. **No place to break the VPB loop (F5).** The follower's feedback gate sat on its output net
+    inside lamqr_kick, so no bench could open the loop. Its sense input is now a port (VPBS),
+    joined to VPB in lamqr_pixel; the stability bench drives it through 1 F and closes it for DC
+    through 1 GOhm.
+57. **Drawn cells: rules that bit.** A via4 on a MIM unit's top plate over its contact (54 MIM
+    contact width errors; moved onto a met4 tab beside the unit); thick PMOS n-wells 1.5 um apart
+    (nwell.8 wants 2.0 um); finger widths passed to the generator as "8.0" drew broken devices
+    and a KIN-VDD3 short (formatted with %g now); a QX pin on met2 0.03 um short of its bar (an
+    empty net in LVS); m2 wider than 3 um needs 0.28 um to other m2 (CAT plate trimmed); a via
+    on a 1 um-long gate's contact pad (via.5a, a 0.32 um m1 pad added); a 0.27 um via2 area gave
+    no cut (0.28 um); a MIM 0.4 um from other met3 (1.2 um needed, moved); res_high_po drawn
+    0.16 um short from the tech file's l = l + 0.16 (Magic extracts the generator's own l); a
+    reused loop variable moved the IBC label 26 um off its resistor.
+58. **Schematic changed under a layout.** lamqr_div's dummy width changed while it was being
+    drawn, and LVS failed on the size. The layout scripts now read every device size from the
+    schematic when they run.
+59. **The drawn kick and comparator cost more than the budget assumed.** The first lamqr_kick
+    drawing added 94 ps to the pixel's fall at ss_hot on its own (nK 14 fF, KO 24 fF, QG 15 fF of
+    wiring; quench, only lamqr_kick extracted); lamqr_div added 24 ps and lamqr_sw 11 ps. The
+    first lamqr_cmp drawing took the comparator from 645 to 1092 ps at tt (cmp bench), all of it
+    wiring on stage 2's few-fF nodes (KX, DA, DB, D8, Y) routed through shared track channels.
+@LAYOUT_FIX@

@@ -3,7 +3,7 @@
 This page fixes what each cell of `cells/` promises to its neighbours inside `lamqr_pixel`: ports,
 levels, the state it takes while a rail or EN is absent, and the delays that the pixel's timeline
 (Architecture, "The sequence") is built from. The architecture's block table is the plan; where this
-page differs from it, the reason is given here and the row of docs/review.md that asked for it.
+page differs from it, the reason is given here and the row of the design review table that asked for it.
 
 ## Devices and netlist conventions
 - Kit devices only, as subcircuit instances of the combined models (`.option scale=1u` is the kit's:
@@ -25,6 +25,9 @@ page differs from it, the reason is given here and the row of docs/review.md tha
   (Vds >= 0.5 V). NB stays alive while EN is low (VPB needs it).
 - IBDT (1 to 10 uA into the pin; 10 uA is the shortest dead time) is lamqr_dt's alone. IBDT open
   (0 uA) means DTO never rises and no current flows beyond leakage.
+- No block is self-biased: IBC and IBDT set every current, so no block needs a start-up circuit
+  or a start-up run. The one loop around gain is the VPB follower in lamqr_kick (stability bench,
+  phase margin with the loop broken at its output).
 
 ## Levels while a rail or EN is absent
 With VDD3 and VDD6 up and VDD18 at 0 V, or with EN = 0, the pixel is disabled: HOLD3 = RSTR3 = VDD3,
@@ -36,9 +39,9 @@ VDD18 is absent (the architecture's single lsu3 cannot rest both ways). `lamqr_l
 | cell | ports | contract |
 |---|---|---|
 | lamqr_div | CAT SENSE VRST RSTR3 VDD3 VSS | SENSE = CAT/3 (+-3 %) about its restored level while RSTR3 = 0; RSTR3 = VDD3 connects SENSE to VRST through a PMOS (gate driven by an inverter on VDD3); a weak always-on path SENSE-VRST, far stronger than junction leakage at 85 C, far slower than an event |
-| lamqr_cmp | INP INN OUT EN3 IBC NB VDD3 VSS | INP = SENSE, INN = VREF; OUT rises to VDD3 when INP < INN; EN3 = 0: no current but the NB diode, OUT = 0 |
-| lamqr_kick | KIN ARM3 HOLD3 RSTR3 EN3 QG QX NB VDD3 VSS | kick buffer latches: it fires when KIN is high while ARM3 is high, stays high while KIN stays high until RSTR3 rises, then returns with a slowed edge while QG is clamped; QG clamp to VPB on RSTR3; hold NMOS QX-VSS on HOLD3; weak ~0.3 MOhm tie QG-VPB (one 0.42/20 NMOS); VPB buffer at a tenth of its current while EN3 = 0 |
-| lamqr_sw | CAT QG QX RSTG NB EN3 VDD6 VDD3 VSS | quench NMOS QX-VSS (gate QG) under an NMOS cascode (gate VDD3) to CAT; reset PMOS (gate RSTG) over a PMOS cascode (gate VDD3); keeper mirrored from NB, off while EN3 = 0 |
+| lamqr_cmp | INP INN OUT KX EN3 IBC NB VDD3 VSS | INP = SENSE, INN = VREF; KX (the second stage's push-pull node, idling at VSS) and OUT rise to VDD3 when INP < INN; KX drives the kick gate, OUT the down-shifter; EN3 = 0: no current but the NB diode, KX = OUT = 0 |
+| lamqr_kick | KIN ARM3 HOLD3 RSTR3 EN3 QG QX NB VPB VPBS VDD3 VSS | kick buffer latches: it fires when KIN is high while ARM3 is high, stays high while KIN stays high until RSTR3 rises, then returns with a slowed edge while QG is clamped; QG clamp to VPB on RSTR3; hold NMOS QX-VSS on HOLD3; weak ~0.3 MOhm tie QG-VPB (one 0.42/20 NMOS); VPB buffer at a tenth of its current while EN3 = 0; VPB is the follower's output and VPBS its sense input, joined in lamqr_pixel |
+| lamqr_sw | CAT QG QX RSTG NB EN3 VDD6 VDD3 VSS | quench NMOS QX-VSS (gate QG) under an NMOS cascode (gate VDD3) to CAT; reset PMOS (gate RSTG) over a PMOS cascode (gate VDD3); keeper (8 uA, 20/0.5 near weak inversion) mirrored from NB, off while EN3 = 0; a compensation node that takes back the reset PMOS's turn-off charge from RX |
 | lamqr_dt | GO DTO IBDT VDD18 VSS | DTO rises a set delay after GO rises (current-starved into a MIM C_d, Schmitt trigger); DTO falls within 0.3 ns of GO falling, and only once C_d is reset |
 | lamqr_lsu3 | A Y VDD18 VDD3 VSS | Y = A at 3.3 V; Y = 0 while VDD18 is absent |
 | lamqr_lsu3h | A Y VDD18 VDD3 VSS | Y = A at 3.3 V; Y = VDD3 while VDD18 is absent |
@@ -59,10 +62,13 @@ State: an event latch Q, a test latch T, a mask M.
   least 0.3 ns between two events at every corner.
 - HOLD = 1 from about 1.0 ns after GO rises (0.7 to 1.5 ns over corners) until DTO rises; HOLD = 1
   whenever EN = 0.
-- RST = 1 for t_rst after DTO rises (0.6 ns at tt, long enough at ss_cold for CAT to be within 10 mV
-  of rest); RST = 0 whenever EN = 0.
-- RSTR = 1 together with HOLD's rise, until 0.1 to 0.2 ns after RST falls; RSTR = 1 whenever EN = 0.
-- Q clears 0.1 to 0.2 ns after RSTR falls, whatever DET is.
+- RSTR = 1 together with HOLD's rise, until about 1.5 ns after DTO rises (DTOD, then R2); RSTR = 1
+  whenever EN = 0.
+- RST = 1 from DTO's rise until about 0.3 ns after RSTR falls (R3); RST = 0 whenever EN = 0. SENSE
+  is therefore released while the reset PMOS still holds CAT at VDD6, and the reset PMOS's turn-off
+  kick (taken back by lamqr_sw's compensation) and the keeper's settling can only move the threshold
+  up, never below its 200 mV.
+- Q clears with RST's fall (R3), whatever DET is.
 - TP: set by a rising edge of TPULL while ARM = 1, cleared by DET = 1 or EN = 0 (one edge, one pull,
   whatever TPULL's width).
 - ENC = EN, buffered.
@@ -74,7 +80,7 @@ State: an event latch Q, a test latch T, a mask M.
 | step | cell | delay |
 |---|---|---|
 | SENSE crossing VREF to OUT at VDD3/2, at the corner's SPAD slope | lamqr_cmp | <= 250 ps (400) |
-| OUT to QG at half swing | lamqr_kick | <= 150 ps (250) |
+| KX to QG at half swing | lamqr_kick | <= 150 ps (250) |
 | OUT to DET | lamqr_lsd | <= 200 ps (350) |
 | DET to PULSE, GO | lamqr_ctl | <= 150 ps (250) |
 | GO rise to DTO rise at IBDT = 10 uA | lamqr_dt | 4.8 ns, trimmed by C_d so that the pixel's dead time is 6.0 ns (5.4 to 7.5) |
@@ -82,9 +88,9 @@ State: an event latch Q, a test latch T, a mask M.
 | any lsu3 or lsu3h edge | lamqr_lsu3, lamqr_lsu3h | <= 300 ps (500) |
 
 ## Loads and drives that benches assume
-- lamqr_kick's KIN presents the gates of an nfet_g5v0d10v5 6/0.5 and a pfet_g5v0d10v5 4/0.5;
-  lamqr_lsd's A at most an nfet 1/0.5 and a pfet 2/0.5 (a block bench of the comparator loads OUT with
-  both, plus 5 fF of wire).
+- lamqr_kick's KIN (on the comparator's KX) presents the gates of an nfet_g5v0d10v5 8/0.5 and a
+  pfet_g5v0d10v5 1/0.5; lamqr_lsd's A (on OUT) an nfet 0.7/0.6 and a pfet 2/0.5 (the comparator's
+  block benches load KX and OUT with these, OUT also with 5 fF of wire).
 - VREF: an ideal source behind 1 kOhm, with 1 pF of line decoupling at the pin. VRST: an ideal source
   behind 100 Ohm, with 2 pF at the pin (the restore sinks C1 times the recharge swing, about 0.4 pC,
   each event). IBC and IBDT: a current source with 10 MOhm and 0.2 pF across it. Logic inputs (EN,
@@ -92,22 +98,5 @@ State: an event latch Q, a test latch T, a mask M.
 - The SPAD's first slope at CAT is VDD6/(R_D*C_CAT) = vdd6/(8.6 kOhm * 192 fF), about 4 V/ns (1.3 V/ns
   at SENSE); block benches of the comparator use it at each corner.
 
-## Block delays against this budget (schematic, block benches)
-Figures from `signoff sim signoff/lamqr.toml BENCH --corner C` on the schematic. The cmp bench
-was run at tt on the present cell; its ss_hot figure comes from the comparator's all-corner run
-when the cell was last changed, which was not repeated. The lsu6 worst corner: the shift bench ran at all five corners before the last change
-of lsu6 (its replica's current source), and at tt and ff_hot after it (on/off at tt 285/293 ps before, 284/291
-after). The ctl bench was run at tt only. These benches carry no locked row, so `signoff run` does
-not run them.
-
-| step | bench | tt | worst corner | budget |
-|---|---|---|---|---|
-| SENSE crossing to OUT | cmp | 513 ps | 576 ps (ss_hot) | 250 / 400 ps: **missed** (signoff/pending, comparator_budget) |
-| OUT recovery after the restore | cmp | 2.4 ns | | 1.5 ns: **missed** |
-| OUT to DET (lsd rise) | shift | 193 ps | 253 ps (ss_hot) | 200 / 350 ps |
-| DET to PULSE | ctl | 148 ps | not run at other corners here | 150 / 250 ps |
-| any lsu3 or lsu3h edge | shift | 252 ps | 330 ps (ss_hot) | 300 / 500 ps |
-| RST to RSTG (lsu6, on and off) | shift | 291 ps | 363 ps (ss_hot) | 300 / 500 ps |
-
-The comparator's miss is what the pixel absorbs: fall, reaction and dead time meet their locked rows
-at every corner in the quench bench (README, Results).
+## Block delays against this budget
+@BLOCKDELAYS@
