@@ -18,9 +18,9 @@ XC2B SENSE VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 * PMOS, since an NMOS with its body at VSS cannot pass 2.5 V at ss; 24/0.5 (~0.6 kOhm) takes
 * SENSE back from an event in ~0.75 ns
 XMR SENSE RB VRST VDD3 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
-* dummy: takes back the switch's channel charge as it opens; 9.7 um with CAT held by the
-* reset PMOS at release (SENSE within ~2 mV of VRST, ~15 mV per um of width)
-XMD SENSE RBB SENSE VDD3 sky130_fd_pr__pfet_g5v0d10v5 w=9.7 l=0.5 nf=4 ad=1.4065 as=2.1097 pd=1.16 ps=6.6
+* dummy: takes back the switch's channel charge as it opens; 10.2 um with CAT held by the
+* reset PMOS at release and the drawn SENSE (within ~5 mV of VRST, ~15 mV per um of width)
+XMD SENSE RBB SENSE VDD3 sky130_fd_pr__pfet_g5v0d10v5 w=10.2 l=0.5 nf=4 ad=1.479 as=2.2185 pd=1.16 ps=6.85
 * RB drives the switch, RBB (one inverter later) the dummy; ~100 ps edges at every corner
 XMIP RB RSTR3 VDD3 VDD3 sky130_fd_pr__pfet_g5v0d10v5 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XMIN RB RSTR3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
