@@ -1,5 +1,6 @@
 # LAMQR: build, the main job and the tests.
 #   make quench   the main job: the quench bench at typical, and its plot (build/quench_tt.png)
+#   make crossings  the blocks' benches at the crossings beyond the locked corners (not CI)
 #   make test     everything CI runs: the project's own tests, then `signoff run` on each
 #                 configuration in signoff/, the open items (signoff/pending) and each bench's time
 SHELL := /bin/bash
@@ -34,8 +35,8 @@ $(VENV)/.done:
 	touch $@
 
 # The main job: a quench at typical, with a plot of CAT, QG and PULSE.
-quench: seq venv
-	signoff sim signoff/lamqr.toml quench --corner tt
+quench: seq layout venv
+	signoff sim signoff/lamqr.toml quench --corner tt --samples 0
 	$(VENV)/bin/python tools/plot_quench.py build/signoff/lamqr.sim.quench/spec/quench/tt/quench.txt $(BUILD)/quench_tt.png
 
 # The project's own short tests (the measurements, the stress search).

@@ -14,8 +14,10 @@ RTP  tps tpull 1k
 * photon 1 at 60 ns
 VPH1 ph1 0 pwl(0 0 60n 0 60.02n 1 60.12n 1 60.14n 0)
 * photon 2: PULSE seen high after 60 ns, then low (PULSE below VDD18/2), then a 1 V/ns ramp; the
-* photon fires while the ramp passes 0.5 to 0.6 V, i.e. 0.5 ns after PULSE fell, for 100 ps
-BSEEN 0 seen I = ((time > 60n && v(pulse) > {vdd/2}) || v(seen) > 0.5) ? 1 : 0
+* photon fires while the ramp passes 0.5 to 0.6 V, i.e. 0.5 ns after PULSE fell, for 100 ps.
+* PULSE counts as seen only above 0.9 VDD18: with one threshold, a Newton step at PULSE's rise
+* could set both latches at once and fire photon 2 during event 1
+BSEEN 0 seen I = ((time > 60n && v(pulse) > {0.9*vdd}) || v(seen) > 0.5) ? 1 : 0
 RSEEN seen 0 1
 CSEEN seen 0 1p
 BFELL 0 fell I = ((v(seen) > 0.5 && v(pulse) < {vdd/2}) || v(fell) > 0.5) ? 1 : 0

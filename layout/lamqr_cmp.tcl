@@ -17,6 +17,9 @@ foreach line [split [read $schematic] "\n"] {
     }
 }
 close $schematic
+# M5 in two fingers round one KX strip; INV B's PMOS in four: a low R1
+dict set sizes XM5 {2.25 0.5 2}
+dict set sizes XIBP {2 0.5 4}
 # dummies: the pair's unit
 foreach d {XDA1 XDA2 XDB1 XDB2} { dict set sizes $d [dict get $sizes XM1A] }
 
@@ -72,45 +75,48 @@ proc mos {name cell w l nf cx cy side} {
 }
 
 # m1 riser from y1 to a via1 on the met2 track at y2
-proc riser {x y1 y2} {
+proc riser {x y1 y2 {net ""}} {
+    global risers
+    lappend risers [list $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}] $net]
     rect metal1 [expr {$x - 0.115}] [expr {min($y1, $y2)}] [expr {$x + 0.115}] [expr {max($y1, $y2)}]
     via1 $x $y2
 }
 
 # ---- rows, top to bottom: each between its gate channel and its strip channel ----
 # a channel is a list of lanes; nets in one lane share its height, apart in x
-# R1: stage-2 PMOS, KX's pull-up first; R2: cascodes, stage-2 pair and tail, KX's pull-downs;
+# R1: stage-2 PMOS and output inverters; R2: their NMOS, then the stage-2 pair, cascodes and tail.
+# R1 and R2 face one channel; stage 2 sits in one column so DA, DB, D8, KX, Y stay local
 # R3, R4: the input pair, ABBA over BAAB between dummies; R5: stage-1 tail and enable
 set rows {
     R1 {
-        type pfet gates up x0 @R1
-        above {EN3 DA KX Y DB}
-        below {VDD3 DA KX Y OUT D8 DB ENB ENBD}
+        type pfet gates up x0 -5.4 align bottom
+        above {EN3 VDD3 {OUT DA DB}}
+        below {}
         devs {
             XEDP  EN3 {ENBD VDD3}
-            XIBP  Y   {VDD3 OUT VDD3}
+            XIBP  Y   {VDD3 OUT VDD3 OUT VDD3}
             XIAP  KX  {Y VDD3}
-            XM5   DA  {KX VDD3}
-            XMDU  EN3 {VDD3 DA}
-            XMDA  DA  {DA VDD3}
-            XMDB  DB  {VDD3 DB}
+            XM5   DA  {VDD3 KX VDD3}
+            XMDA  DA  {VDD3 DA}
+            XMDU  EN3 {DA VDD3}
             XM7   DB  {D8 VDD3}
+            XMDB  DB  {DB VDD3}
             XEIP  EN3 {VDD3 ENB}
         }
     }
     R2 {
         type nfet gates down x0 0
-        above {{OUT C1P} {Y OP} {KX DB} DA {D8 ON} C1N T2 T2S NB VSS}
-        below {{Y VDD3} {KX OP} ON {ENBD EN3} {D8 NB}}
+        above {{VDD3 EN3} {ENBD Y DA DB ENB} {OUT KX D8 NB} T2 VSS}
+        below {{ENBD OP C1N NB} VSS {ON T2S} {C1P T2}}
         devs {
             XIBN  Y    {OUT VSS}
-            XIAN  KX   {VSS Y}
-            XM6   D8   {VSS KX}
+            XIAN  KX   {Y VSS}
             XMXD  ENBD {KX VSS}
+            XM6   D8   {KX VSS}
             XM8   D8   {D8 VSS}
-            XMC1  VDD3 {C1P OP C1P}
             XMA   OP   {DA T2}
             XMB   ON   {T2 DB}
+            XMC1  VDD3 {C1P OP C1P}
             XMC2  VDD3 {C1N ON C1N}
             XME2  EN3  {T2 T2S}
             XMT2  NB   {T2S VSS T2S VSS}
@@ -155,8 +161,17 @@ set rows {
         }
     }
 }
-# R1 starts where its diodes come over the stage-2 pair
-set r1x0 3.0
+# gates on the row's other side: the inverters keep KX and Y in the middle channel, and
+# the cascodes and stage-2 tail keep theirs out of it
+set flip {XIBP XIAN XMC1 XMC2 XME2 XMT2 XMB0}
+# R1's strips land in R2's channel
+set alias {R1b R2a}
+# KX from XIAP's gate: a short stub over the device, no gate channel
+set stub {XIAP R1s}
+# Y, D8 and INV A's VSS under the short stage-2 NMOS, above R2's gate channel
+set sub {XIBN g XIAN s XM6 g XM8 g}
+# gate risers off centre, towards their net's other end
+set goff {XIBP 1.2 XM5 0.5}
 
 proc cellof {type name up} {
     global sizes
@@ -166,13 +181,16 @@ proc cellof {type name up} {
 }
 
 set tp 0.7
+set risers {}
+array set mt {p 0.45 n 0.45}
+array set mb {p 0.45 n 0.45}
 set ytrack [dict create]
 set devs [dict create]
 set y -3.0
 set chans {}
 dict for {r row} $rows {
     set type [dict get $row type]
-    set up [expr {[dict get $row gates] eq "up"}]
+    set rowup [expr {[dict get $row gates] eq "up"}]
     set isp [expr {$type eq "pfet"}]
     # channel above
     set i 0
@@ -182,39 +200,69 @@ dict for {r row} $rows {
     }
     lappend chans ${r}a
     set last [expr {$y - ($i - 1) * $tp}]
-    set top [expr {$last - ($isp ? 1.475 : 1.2)}]
+    set top [expr {$last - ($isp ? $mt(p) : $mt(n))}]
     set x [dict get $row x0]
-    if {$x eq "@R1"} { set x $r1x0 }
     set bot 0
+    # bottom-aligned rows: small devices sit by the strip channel
+    set cells [dict create]
+    set hmax 0
     foreach {name gate nets} [dict get $row devs] {
-        lassign [dict get $sizes $name] w l nf
+        set up [expr {$name in $flip ? !$rowup : $rowup}]
         set cell [cellof $type $name $up]
         set fb [cellname list property $cell FIXED_BBOX]
+        dict set cells $name [list $up $cell $fb]
+        set hmax [expr {max($hmax, ([lindex $fb 3] - [lindex $fb 1]) * 0.005)}]
+    }
+    set bottom [expr {[dict exists $row align] ? $top - $hmax : ""}]
+    foreach {name gate nets} [dict get $row devs] {
+        lassign [dict get $cells $name] up cell fb
+        lassign [dict get $sizes $name] w l nf
         set cx [expr {$x - [lindex $fb 0] * 0.005}]
-        set cy [expr {$top - [lindex $fb 3] * 0.005}]
+        if {$bottom ne ""} {
+            set cy [expr {$bottom - [lindex $fb 1] * 0.005}]
+        } else {
+            set cy [expr {$top - [lindex $fb 3] * 0.005}]
+        }
         set d [mos $name $cell $w $l $nf $cx $cy [expr {$up ? "n" : "s"}]]
         dict set d gate $gate
         dict set d nets $nets
         dict set d row $r
         dict set d isp $isp
-        dict set d gch [expr {$up ? "${r}a" : "${r}b"}]
-        dict set d sch [expr {$up ? "${r}b" : "${r}a"}]
+        set gch [expr {$up ? "${r}a" : "${r}b"}]
+        set sch [expr {$up ? "${r}b" : "${r}a"}]
+        if {[dict exists $alias $gch]} { set gch [dict get $alias $gch] }
+        if {[dict exists $alias $sch]} { set sch [dict get $alias $sch] }
+        if {[dict exists $sub $name]} {
+            if {[dict get $sub $name] eq "g"} { set gch R2s } else { set sch R2s }
+        }
+        if {[dict exists $stub $name]} {
+            set gch [dict get $stub $name]
+            dict set ytrack $gch,$gate [expr {[dict get $d gy] + ($up ? 0.6 : -0.6)}]
+            if {$gch ni $chans} { lappend chans $gch }
+        }
+        dict set d gch $gch
+        dict set d sch $sch
         dict set devs $name $d
         set x [expr {$cx + [lindex $fb 2] * 0.005 + 0.9}]
         set bot [expr {min($bot, [dict get $d ringlo])}]
     }
     dict set rowend $r $x
     # channel below
-    set y [expr {$bot - ($isp ? 1.275 : 1.0)}]
+    set y [expr {$bot - ($isp ? $mb(p) : $mb(n))}]
     set i 0
     foreach lane [dict get $row below] {
         foreach net $lane { dict set ytrack ${r}b,$net [expr {$y - $i * $tp}] }
         incr i
     }
     lappend chans ${r}b
-    set y [expr {$y - ($i - 1) * $tp - 1.1}]
+    if {$i > 0} { set y [expr {$y - ($i - 1) * $tp - 1.1}] }
 }
 set ybottom [expr {$y + 1.1}]
+set ys [tcl::mathfunc::min {*}[lmap n [dict keys $sub] {dict get $devs $n ringlo}]]
+dict set ytrack R2s,Y [expr {$ys - 0.6}]
+dict set ytrack R2s,D8 [expr {$ys - 0.6}]
+dict set ytrack R2s,VSS [expr {$ys - 0.6 - $tp}]
+lappend chans R2s
 
 # risers from every terminal to its track; each track spans its terminals
 set span [dict create]
@@ -231,19 +279,20 @@ dict for {name d} $devs {
     set gch [dict get $d gch]
     set sch [dict get $d sch]
     set x [dict get $d cx]
-    riser $x [dict get $d gy] [dict get $ytrack $gch,[dict get $d gate]]
-    reach $gch,[dict get $d gate] $x
+    set xg [expr {[dict exists $goff $name] ? $x + [dict get $goff $name] : $x}]
+    riser $xg [dict get $d gy] [dict get $ytrack $gch,[dict get $d gate]] [dict get $d gate]
+    reach $gch,[dict get $d gate] $xg
     foreach sx [dict get $d strips] net [dict get $d nets] {
-        riser $sx [dict get $d send] [dict get $ytrack $sch,$net]
+        riser $sx [dict get $d send] [dict get $ytrack $sch,$net] $net
         reach $sch,$net $sx
     }
     set body [expr {[dict get $d isp] ? "VDD3" : "VSS"}]
     set rx [dict get $d ringx]
     set ty [dict get $ytrack $sch,$body]
     if {$ty > [dict get $d ringhi]} {
-        riser $rx [expr {[dict get $d ringhi] - 0.4}] $ty
+        riser $rx [expr {[dict get $d ringhi] - 0.4}] $ty $body
     } else {
-        riser $rx [expr {[dict get $d ringlo] + 0.4}] $ty
+        riser $rx [expr {[dict get $d ringlo] + 0.4}] $ty $body
     }
     reach $sch,$body $rx
 }
@@ -336,28 +385,45 @@ set drop [dict create \
     INP  [ring XM1A -0.45] \
     INN  [ring XDA2 -0.45] \
     T1   [at XM2B 0.5] \
+    T2   [at XME2 -0.4] \
     C1P  [ring XMC1 0.3] \
     C1N  [ring XME2 -0.45] \
     OP   $rx1 \
     ON   $rx2 \
-    DA   [at XMDA 0.5] \
+    DA   [at XMDA 0.2] \
     DB   [at XMDB 0.5] \
-    KX   [at XM5 -0.9] \
-    Y    [at XIAP -0.9] \
-    D8   [at XM8 0.9] \
-    OUT  [at XIBP] \
-    ENB  [at XEIP 1.8] \
+    KX   [at XIAP 0.55] \
+    Y    [at XIAN -1.55] \
+    D8   [at XM8 -1.45] \
+    OUT  [at XIBP -0.4] \
+    ENB  [at XEIP 2.6] \
     ENBD [ring XEDP 0.45] \
-    EN3  [at XMB0 -0.3] \
+    EN3  [at XMB0 -0.65] \
     NB   [ring XMB0 -0.45] \
-    VDD3 [ring XMC2 -0.45] \
     VSS  [ring XDA2 3.0] \
 ]
+# local drops: a flipped inverter's rail, from its own channel to the middle one
+set local [dict create R1a,VDD3 [list [at XIBP 0.9] R2a] R2s,VSS [list [ring XIAN 0.4] R2a]]
 set drops {}
+dict for {key v} $local {
+    lassign [split $key ,] ch net
+    lassign $v x to
+    set ys {}
+    foreach c [list $ch $to] {
+        set y [dict get $ytrack $c,$net]
+        reach $c,$net $x
+        via2 $x $y
+        lappend ys $y
+    }
+    set lo [tcl::mathfunc::min {*}$ys]
+    set hi [tcl::mathfunc::max {*}$ys]
+    rect metal3 [expr {$x - 0.15}] [expr {$lo - 0.185}] [expr {$x + 0.15}] [expr {$hi + 0.185}]
+    lappend drops [list $net $x $lo $hi]
+}
 dict for {net x} $drop {
     set ys {}
     foreach ch $chans {
-        if {[dict exists $ytrack $ch,$net]} {
+        if {[dict exists $ytrack $ch,$net] && ![dict exists $local $ch,$net]} {
             set y [dict get $ytrack $ch,$net]
             reach $ch,$net $x
             via2 $x $y
@@ -372,7 +438,7 @@ dict for {net x} $drop {
 foreach t $taps {
     lassign $t net x ytop
     foreach ch $chans {
-        if {[dict exists $ytrack $ch,$net]} break
+        if {[dict exists $ytrack $ch,$net] && ![dict exists $local $ch,$net]} break
     }
     set y [dict get $ytrack $ch,$net]
     reach $ch,$net $x
@@ -404,12 +470,29 @@ dict for {ka ea} $span {
     }
 }
 
+# m1 risers of different nets must not touch
+foreach a $risers {
+    foreach b $risers {
+        lassign $a xa la ha na; lassign $b xo lb hb nb
+        if {$na ne $nb && $xa <= $xo && $xo - $xa < 0.4 && $la < $hb + 0.2 && $lb < $ha + 0.2} {
+            error "risers $na and $nb touch at x [format %.2f $xa] and [format %.2f $xo]"
+        }
+    }
+}
+
 # ports on their tracks
-foreach {net key} {INP R3b,INP INN R3b,INN OUT R1b,OUT KX R2a,KX EN3 R5b,EN3 NB R5b,NB
-                   VDD3 R1b,VDD3 VSS R5a,VSS} {
+foreach {net key} {INP R3b,INP INN R3b,INN OUT R1a,OUT EN3 R5b,EN3 NB R5b,NB
+                   VDD3 R2a,VDD3 VSS R5a,VSS} {
     lassign [dict get $span $key] a b
     set y [dict get $ytrack $key]
     pin $net metal2 [expr {$a - 0.16}] [expr {$y - 0.16}] [expr {$a + 0.5}] [expr {$y + 0.16}]
+}
+# KX on the top of its stub drop: the met3 column above it is free to the cell's edge
+foreach dr $drops {
+    lassign $dr net x lo hi
+    if {$net eq "KX"} {
+        pin KX metal3 [expr {$x - 0.15}] [expr {$hi - 0.2}] [expr {$x + 0.15}] [expr {$hi + 0.185}]
+    }
 }
 pin IBC metal2 [expr {$xb - 0.16}] [expr {$yibc - 0.16}] [expr {$xb + 1.0}] [expr {$yibc + 0.16}]
 

@@ -16,23 +16,25 @@ oxide sees more than 5.5 V.
 ## Block diagram
 
 ```
-  SPAD ─ CAT ─► lamqr_div ─SENSE─► lamqr_cmp ─OUT─┬─► lamqr_kick ─QG,QX─► lamqr_sw ─► CAT pulled to VSS
-  (cathode       C1/C2 about 1/3     ▲ VREF, IBC   │   Cc kick, VPB prebias,  quench NMOS + cascode
-   at 6.6 V)     restored to VRST                  │   hold NMOS, QG clamp    reset PMOS + cascode ◄─ RSTG
-                                                   │                          keeper (from IBC)
-                                                   └─► lamqr_lsd ─DET─► lamqr_ctl ─► PULSE
-                                                                EN, TPULL ─►  1.8 V logic
-                                              IBDT ─► lamqr_dt ◄──GO──────┤
-                                                       └──DTO────────────►│
+  SPAD ─ CAT ─► lamqr_div ─SENSE─► lamqr_cmp ─KX──► lamqr_kick ─QG,QX─► lamqr_sw ─► CAT pulled to VSS
+  (cathode       C1/C2 about 1/3     ▲ VREF, IBC │   Cc kick, VPB prebias,  quench NMOS + cascode
+   at 6.6 V)     restored to VRST                │   hold NMOS, QG clamp    reset PMOS + cascode ◄─ RSTG
+                                                OUT                         keeper (from IBC),
+                                                 └─► lamqr_lsd ─DET─► lamqr_ctl ─► PULSE    turn-off compensation
+                                                              EN, TPULL ─►  1.8 V logic
+                                            IBDT ─► lamqr_dt ◄──GO──────┤
+                                                     └──DTO────────────►│
         lamqr_lsu3, lamqr_lsu3h (1.8 to 3.3 V): ARM3 HOLD3 RSTR3 TP3 EN3 ◄┤
         lamqr_lsu6 (1.8 V to the VDD3..VDD6 domain): RSTG ◄──── RST ──────┘
         lamqr_tpull: TP3 pulls CAT through a res_high_po (production test)
 ```
 
 Eleven leaf cells in `cells/`, one hand-written SPICE subcircuit a file, and the top
-`cells/lamqr_pixel.sp` with estimated wire loads; `docs/interfaces.md` gives each cell's ports and
-contract, and the timing they build the sequence from. `rtl/lamqr_seq.sv` is the production-test
-sequencer, run in the loop through ngspice's d_cosim with Icarus.
+`cells/lamqr_pixel.sp`. The core (lamqr_cmp, lamqr_div, lamqr_kick, lamqr_sw) is drawn by one Magic
+Tcl script a cell in `layout/`, and the pixel benches simulate its extracted netlists; the other
+cells stay schematic, with estimated wire loads on their nets. `doc/interfaces.md` gives each cell's
+ports and contract, and the timing they build the sequence from. `rtl/lamqr_seq.sv` is the
+production-test sequencer, run in the loop through ngspice's d_cosim with Icarus.
 
 ## Results
 
