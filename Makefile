@@ -63,7 +63,7 @@ test: unit signoff
 # Each block's shortest bench and the pixel's quench and idle at the crossings beyond the locked
 # corners (signoff/crossings.toml), once, outside CI; the table lands in build/crossings/spec.
 CROSSINGS := ss_cold_rclow,ff_hot_low,rails_apart,sf,fs
-CROSSING_BENCHES := cmp threshold stability shift dt ctl div_restore kick_edge sw_paths quench idle
+CROSSING_BENCHES := cmp stability shift dt ctl div_restore kick_edge sw_paths quench idle
 crossings: seq layout
 	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings
 

@@ -15,10 +15,10 @@ XMPC nK KO p1 VDD3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 XMPE nK RSTR3B p1 VDD3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * kick driver
-* PMOS 24/0.5 lifts KO (Cc in series with QG, and the drawn wiring) in < 100 ps; NMOS 2/0.5 is the slowed return,
+* PMOS 24/0.5 lifts KO (Cc in series with QG, and the drawn wiring) in < 100 ps; NMOS 2.5/0.5 is the slowed return,
 * so the clamp holds QG above -0.3 V while Cc's charge flows back
 XMPO KO nK VDD3 VDD3 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=0.58 ps=25.16
-XMNO KO nK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNO KO nK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * Cc 151 fF, ~1.5 x QG's gate and Miller charge: 3.3 V on KO lifts QG ~2 V; bottom plate on KO
 XCC QG KO sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 
