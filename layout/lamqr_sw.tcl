@@ -1,12 +1,7 @@
 load lamqr_sw -force
 snap internal
 
-proc g {v} { return [expr {round($v * 200) / 200.0}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-    paint $layer
-}
+source [file join [file dirname [file normalize [info script]]] primitives.tcl]
 
 # via rows: cut area inside, both metals 0.03 or 0.045 um beyond it
 proc v1 {x1 y1 x2 y2} {
@@ -18,13 +13,6 @@ proc v2 {x1 y1 x2 y2} {
     rect via2 $x1 $y1 $x2 $y2
 }
 proc v1at {x y} { v1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}] }
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-    label $name c $layer
-    port make
-}
 
 # kit device with its diffusion's lower left corner at x0 y0; gate contacts on side t or b
 proc dev {name type w l nf x0 y0 side} {
