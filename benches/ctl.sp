@@ -84,17 +84,17 @@ Rr sr s 1k
 * test pull: NMOS 1/0.15 on TP and 1 kOhm
 XTn st tp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Rt s st 1k
-* avalanches: 300 uA for 0.5 ns (A..G); D's follower: 150 uA from 67.5 to 69.3 ns (from about
+* avalanches: 300 uA for 0.5 ns (A..G); D's follower: 150 uA from 67.5 to 70.5 ns (from about
 * the start of D's recharge; the restore holds S until RSTR falls); E's follower: 2 mA from
-* 83.55 to 85.2 ns (around E's recharge, overpowering the restore: DET is high at the clear)
+* 83.55 to 86.5 ns (around E's recharge, overpowering the restore: DET is high at the clear)
 Iph s 0 PWL(0 0
 + 30n 0 30.05n 300u 30.5n 300u 30.55n 0
 + 52n 0 52.05n 300u 52.5n 300u 52.55n 0
 + 54n 0 54.05n 300u 54.5n 300u 54.55n 0
 + 62n 0 62.05n 300u 62.5n 300u 62.55n 0
-+ 67.5n 0 67.55n 150u 69.3n 150u 69.35n 0
++ 67.5n 0 67.55n 150u 70.5n 150u 70.55n 0
 + 78n 0 78.05n 300u 78.5n 300u 78.55n 0
-+ 83.55n 0 83.6n 2m 85.2n 2m 85.25n 0
++ 83.55n 0 83.6n 2m 86.5n 2m 86.55n 0
 + 95n 0 95.05n 300u 95.5n 300u 95.55n 0
 + 125n 0 125.05n 300u 125.5n 300u 125.55n 0)
 * DET = S inverted three times (the comparator and down-shifter's place)
