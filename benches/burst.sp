@@ -12,7 +12,7 @@ REN  ens en 1k
 VTPS tps 0 0
 RTP  tps tpull 1k
 .include tests/cases/burst_photons.sp
-.tran 5p 225n 0 5p
+.tran 10p 225n 0 10p
 .save v(cat) v(pulse) i(v.xspad.vav) v(ph)
 .control
 run

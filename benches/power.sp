@@ -12,7 +12,7 @@ VTPS tps 0 0
 RTP  tps tpull 1k
 * photons: 100 ps wide, every 25 ns from 60 ns
 VPH ph 0 pulse(0 1 60n 20p 20p 100p 25n)
-.tran 5p 200n 0 5p
+.tran 10p 200n 0 10p
 .save v(cat) v(xpix.qg) v(pulse) v(ph) i(v6) i(v3) i(v18) i(vbc) i(vbd) v(vdd6) v(vdd3) v(vdd18)
 .control
 run

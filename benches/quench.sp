@@ -27,7 +27,7 @@ BRAMP 0 ramp I = v(fell) > 0.5 ? 1m : 0
 CRAMP ramp 0 1p
 RRAMP ramp 0 1g
 BPH ph 0 V = (v(ph1) > 0.5 || (v(ramp) > 0.5 && v(ramp) < 0.6)) ? 1 : 0
-.tran 5p 90n 0 5p
+.tran 10p 90n 0 10p
 .save v(cat) v(xpix.qg) v(pulse) v(xpix.arm3) v(xpix.vpb) i(v.xspad.vav) i(v6) v(ph)
 .control
 run
