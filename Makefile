@@ -35,9 +35,13 @@ $(VENV)/.done:
 	touch $@
 
 # The main job: a quench at typical, with a plot of CAT, QG and PULSE.
+# signoff sim exits non-zero when a row misses; the plot still needs the run's waveform, and a
+# run that failed leaves none (signoff empties the folder first).
+QUENCH_TXT := $(BUILD)/signoff/lamqr.sim.quench/spec/quench/tt/quench.txt
 quench: seq layout venv
-	signoff sim signoff/lamqr.toml quench --corner tt --samples 0
-	$(VENV)/bin/python tools/plot_quench.py build/signoff/lamqr.sim.quench/spec/quench/tt/quench.txt $(BUILD)/quench_tt.png
+	signoff sim signoff/lamqr.toml quench --corner tt --samples 0 || \
+	  { test -s $(QUENCH_TXT) && echo "make quench: a row above is missed (signoff/pending lists it); plotting the run"; }
+	$(VENV)/bin/python tools/plot_quench.py $(QUENCH_TXT) $(BUILD)/quench_tt.png
 
 # The project's own short tests (the measurements, the stress search).
 unit:

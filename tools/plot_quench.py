@@ -24,7 +24,7 @@ def main(source, target):
         axis.set_ylabel(label)
         axis.grid(True, lw=0.3)
     axes[-1].set_xlabel("time (ns)")
-    axes[0].set_title("LAMQR quench bench, tt (schematic): photon 1 at rest, photon 2 0.5 ns after rearm", fontsize=9)
+    axes[0].set_title("LAMQR quench bench, tt (drawn core extracted): photon 1 at rest, photon 2 0.5 ns after rearm", fontsize=9)
     fig.tight_layout()
     fig.savefig(target, dpi=80)
 

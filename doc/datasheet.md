@@ -1,17 +1,20 @@
-# LAMQR datasheet (preliminary, schematic)
+# LAMQR datasheet (preliminary)
 
 Active quench and reset front end for one thick-epitaxy SPAD, SKY130 (g5v0d10v5, 01v8, MIM and
-poly resistor devices of the sky130A kit). Every figure here is from the **schematic** with the
-behavioural SPAD model of the benches; no cell is drawn or extracted yet. The run that made each
-figure is named in its row.
+poly resistor devices of the sky130A kit). The comparator, the divider, the kick driver and the
+switches are drawn; every pixel figure here simulates their **extracted** netlists (capacitance
+only) with the other cells on their schematics and the behavioural SPAD model of the benches.
 
 ## What it does
 CAT, the SPAD's cathode, rests at VDD6 (6.6 V), which with the anode at -26.2 V gives 6.6 V of
 excess bias. An avalanche pulls CAT down; a capacitive divider (about 1/3) brings the step to a
-comparator against VREF, whose output kicks the gate QG of a wide quench NMOS from its prebias VPB
-(just below threshold) through a MIM capacitor. CAT falls to VSS, a small hold NMOS keeps it there
+comparator against VREF, whose second-stage node KX kicks the gate QG of a wide quench NMOS from
+its prebias VPB (just below threshold) through a MIM capacitor. CAT falls to VSS, a small hold NMOS keeps it there
 for the dead time (set by IBDT), a cascoded PMOS recharges CAT to VDD6, the divider is restored to
-VRST, and the pixel rearms. PULSE is high from detection to rearm: one pulse per avalanche.
+VRST, and the pixel rearms. SENSE is released while the reset PMOS still holds CAT at VDD6, and a
+weak keeper near weak inversion (8 uA) holds CAT within about 20 mV of VDD6 afterwards, so the
+threshold at CAT stays at 200 mV through every rearm. PULSE is high from detection to rearm: one
+pulse per avalanche.
 
 ## Pins
 | pin | kind | typical | meaning |
@@ -35,27 +38,28 @@ VRST, and the pixel rearms. PULSE is high from detection to rearm: one pulse per
 - SPAD: breakdown 26.2 V, about 7 fF, with 80 fF of pad; CAT's total load about 192 fF.
 
 ## Characteristics
-All rows: `make test` (`signoff run signoff/lamqr.toml`) at commit f44012a, schematic, SPAD model;
-corners tt (27 C, nominal rails), ss and ff at 85 C and -40 C with the rails at their slow or fast
-5 % edge. "Worst" is the worst of the five unless the row names its corner.
+All rows: the CI run of commit 463a1b7 (`make test`, `signoff run signoff/lamqr.toml`), drawn
+cells extracted, SPAD model; corners tt (27 C, nominal rails), ss and ff at 85 C and -40 C with the
+rails at their slow or fast 5 % edge. "Worst" is the worst of the five unless the row names its
+corner.
 
 | parameter | condition | min | typ (tt) | max / worst | bench |
 |---|---|---|---|---|---|
-| fall time, CAT 90 % to 10 % | avalanche at rest, worse of two events | 486 ps (ff_cold) | 605 ps | 740 ps (ss_hot) | quench |
-| reaction time, CAT 200 mV below rest to QG half swing | | 576 ps | 668 ps | 772 ps (ss_hot) | quench |
-| recharge time, CAT 10 % to 90 % | | 281 ps | 387 ps | 516 ps (ss_hot) | quench |
-| dead time | IBDT = 10 uA | 5.60 ns (ff_cold) | 6.12 ns | 6.58 ns (ss_hot) | quench |
-| PULSE width (detection to rearm, not the dead time) | IBDT = 1 uA, test pulls | | 48.3 ns | | prodtest1 |
-| avalanche charge per event | | | 0.55 pC | | quench |
-| detection threshold sigma, referred to CAT, untrimmed | 30 seeded mismatch samples | | 10.7 mV | | threshold |
-| power, all three rails | 40 Mcounts/s periodic | | 2.54 mW (VDD6 0.93, VDD3 1.44, VDD18 0.17) | | power |
-| power, EN low | | | 34.5 uW | 51.1 uW (ff_hot) | stress |
+| fall time, CAT 90 % to 10 % | worse of two events | 745 (ff_cold) | 854 ps | 1000 (ss_hot), over the 800 ps row | quench |
+| reaction time, CAT 200 mV below rest to QG half swing | | 876 (ff_cold) | 954 ps | 1061 (ss_hot) | quench |
+| recharge time, CAT 10 % to 90 % | | 317 (ff_cold) | 433 ps | 571 (ss_hot) | quench |
+| dead time | IBDT = 10 uA | 6.05 (ff_cold) | 6.58 ns | 7.08 (ss_hot) | quench |
+| detection threshold sigma, referred to CAT, untrimmed | 30 seeded mismatch samples | | 12.5 mV | | threshold |
+| SENSE - VRST 5 ns after arming | threshold after rearm | -1.34 (ss_hot) | 2.93 mV | 8.19 (ff_hot) | idle |
+| SENSE and QG drift after 1 ms armed | anode below breakdown | | 0.73 mV, -0.0021 mV | 1.63 (ff_cold) | idle |
+| power, all three rails | 40 Mcounts/s periodic | | 2.90 mW (VDD6 1.25, VDD3 1.48, VDD18 0.17) | | power |
+| power, EN low | | | 34.7 uW | | stress |
 | bias inputs | | | IBC 20 uA, IBDT 10 uA | | |
-| QG offset from VPB at rearm | worse of two events | | 0.07 mV | 2.07 mV (ff_cold) | quench |
-| SENSE and QG drift after 1 ms armed | anode below breakdown | | 0.23 mV, -0.005 mV | 0.69 mV (ff_cold) | idle |
-| largest rail current during the allowed ramps | | | 0.49 mA | 0.89 mA (ss_cold) | stress |
-| thick-gate oxide, any device, any time | ramps, events, test pull, EN toggles | | 5.02 V | 5.22 V (ff_cold), limit 5.5 V | stress |
-| 1.8 V gate oxide | as above | | 2.07 V | 2.15 V (ff_cold): over the 1.98 V aim, open | stress |
+| VPB follower phase margin | loop broken at VPB, pixel load | 85.2 (ff_cold) | 85.6 deg | | stability |
+| QG offset from VPB at rearm | worse of two events | | 0.33 mV | 11.6 (ss_hot) | quench |
+| largest rail current during the allowed ramps | | | 0.57 mA | 0.89 (ss_cold) | stress |
+| thick-gate oxide, any device, any time | ramps, events, test pull, EN toggles | | 5.03 V | 5.23 (ff_cold), limit 5.5 V | stress |
+| 1.8 V gate oxide | as above | | 2.08 V | 2.16 (ff_cold): over the 1.98 V aim, open | stress |
 | production test count | IBDT = 10 uA, every corner; IBDT = 1 uA at tt | 16 | 16 | 16 | prodtest, prodtest1 |
 
 ## Production test
@@ -67,11 +71,20 @@ fails on a 128-cycle time-out, and latches the count and a pass flag. A good pix
 IBDT setting.
 
 ## Limits of this revision
-Open items stand in `signoff/pending`: the timed model, the logic's own bench and flow, the drawn
-cells, the planted faults, the VPB follower's stability run, the rails-apart run, the comparator's
-block budget and the 1.8 V oxide row. Figures will move when the cells are drawn and extracted.
+Open items stand in `signoff/pending`: the timed model, the logic's own bench and flow, the fall
+time on the extracted core (the drawn comparator's stage 2 is about 250 ps slower than its
+schematic), the comparator's block budget and recovery, and the 1.8 V oxide row.
 
 ![quench at tt](quench_tt.png)
 
-The plot is the quench bench at tt (schematic), made by `make quench` (tools/plot_quench.py) and
-copied here.
+The plot is the quench bench at tt, made by `make quench` (tools/plot_quench.py) and copied here.
+
+## Layout
+Each drawn cell is built by one Magic script in `layout/` (`make layout`). The comparator's input
+pair is a common-centroid cross (ABBA over BAAB) with dummies and matched load resistors; the
+divider's unit MIMs sit in a 5 x 5 array whose inner 3 x 3 holds C1 and C2 about a common centre
+inside a ring of dummies; the switches are multi-finger devices in guard rings, the PMOS in a VDD6
+n-well.
+
+![lamqr_cmp](layout_lamqr_cmp.png) ![lamqr_div](layout_lamqr_div.png)
+![lamqr_kick](layout_lamqr_kick.png) ![lamqr_sw](layout_lamqr_sw.png)

@@ -148,7 +148,8 @@ runs on the schematic at the corner named.
     to 53 mV below VRST (idle on a 20 ps step, tt, ss_cold, ff_cold). A 20/0.5 keeper alone kept
     the sag near 20 mV but not the overshoot. Fixed by releasing SENSE while the reset PMOS still
     holds CAT (lamqr_ctl: RSTR falls, RST 0.3 ns later), the keeper at 8 uA near weak inversion,
-    and the restore dummy resized for CAT held at release (10.5 to 9.7 um). The planted fault
+    and the restore dummy resized for CAT held at release (10.5 to 9.7 um on the schematic, then
+    10.2 um for the drawn SENSE's wiring, item 60). The planted fault
     reset_ends_before_release brings the old order back: -19 to -23 mV (idle, tt and ss_cold).
 50. **The honest fall time missed its row.** With the threshold back at 200 mV the comparator
     fires later: fall at ss_hot rose from 740 to 826 ps (quench, schematic), against 800 ps. The
@@ -207,4 +208,29 @@ runs on the schematic at the corner named.
     wiring; quench, only lamqr_kick extracted); lamqr_div added 24 ps and lamqr_sw 11 ps. The
     first lamqr_cmp drawing took the comparator from 645 to 1092 ps at tt (cmp bench), all of it
     wiring on stage 2's few-fF nodes (KX, DA, DB, D8, Y) routed through shared track channels.
-@LAYOUT_FIX@
+    A second pass grouped each fast path: lamqr_kick's nK, KO and QG fell to 12.1, 19.5 and
+    13.1 fF (pixel fall at ss_hot 810 to 785 ps with lamqr_cmp still schematic), lamqr_cmp's KX,
+    DA, DB and D8 to 5.0, 5.6, 4.1 and 4.5 fF (cmp 1080 to 884 ps at tt). Cc alone holds 7.3 fF
+    from QG to KO and 3.2 fF from KO to substrate, so KO and QG cannot go much lower. The drawn
+    comparator is still about 250 ps slower than its schematic at OUT, and the pixel's fall on the
+    whole extracted core is 745 to 1000 ps (ss_hot) against its 800 ps row: stage 2's 1/0.5 diodes
+    and the 4.5/0.5 pull-up gate on DA only work with a few fF on each node. Open in
+    signoff/pending.
+60. **Drawn SENSE and QG moved the offsets.** With lamqr_div extracted, SENSE's 34 fF of wiring
+    (7 fF of it to CAT) took the divider ratio from 0.354 to 0.319 and moved SENSE 7 mV up at
+    release (idle sense_start 13 mV at ff_hot, against 15 mV). Fixed with C2 at two units (ratio
+    0.338 at tt, drawn) and the restore dummy at 10.2 um (sense_start -3.6 to 4.7 mV, drawn). On
+    the whole extracted core QG sat 20.8 mV from VPB at rearm at ss_hot (project row, 20 mV): the
+    kick's slowed return, with KO's drawn wiring, still ran when the clamp opened; resizing the
+    clamp dummy (0.5 to 1.0 um) moved it by 2 mV only, and the return NMOS at 2.5/0.5 brings it to
+    12 mV with QG's floor at -0.12 V (row -0.3 V). The fourth recorded attempt on this row (items 3,
+    5, 47).
+61. **A photon 2 that came too early.** With the slow drawn comparator the quench bench once fired
+    its second photon 0.5 ns after PULSE rose, not after it fell: its two B-source latches used one
+    threshold on PULSE, so the Newton iteration at PULSE's rise set both. The latch that sees PULSE
+    high now needs 0.9 VDD18.
+62. **ctl block bench's stand-in stimulus after the new reset order.** The later release let the
+    stand-in's second avalanche of photon D end before SENSE was released (9 of 10 counts at tt);
+    its avalanches now last past the release. At ss_hot and ss_cold the longer cycle still puts
+    photon E inside the previous recharge (9 of 10); the pixel benches, whose SPAD avalanches until
+    quenched, count every photon.

@@ -99,4 +99,55 @@ State: an event latch Q, a test latch T, a mask M.
   at SENSE); block benches of the comparator use it at each corner.
 
 ## Block delays against this budget
-@BLOCKDELAYS@
+Figures from `signoff sim signoff/lamqr.toml BENCH` at the five locked corners on 2026-12-23 (shift,
+ctl and dt, which carry no row and so are not run by CI), and from the CI run of commit 463a1b7
+(cmp; kick_edge, div_restore and sw_paths through the drawn cells' own configurations). lamqr_cmp
+and lamqr_kick are extracted; the shifters, lamqr_ctl and lamqr_dt are schematic.
+
+| step | bench | tt | worst corner | budget |
+|---|---|---|---|---|
+| SENSE crossing to OUT | cmp | 884 ps | 977 (ss_hot) | 250 / 400 ps: **missed** (signoff/pending) |
+| OUT recovery after the restore | cmp | 3.15 ns | 3.91 (ss_hot) | 1.5 ns: **missed** |
+| KIN (KX) at VDD3/2 to QG half swing | kick_edge | 158 ps | 195.9 ps (ss_hot) | 150 / 250 ps |
+| OUT to DET (lsd rise) | shift | 193 ps | 253 ps (ss_hot) | 200 / 350 ps |
+| DET to PULSE | ctl | 148 ps | 193 ps (ss_cold) | 150 / 250 ps |
+| GO rise to HOLD rise | ctl | 1.00 ns | 0.74 (ff_cold) to 1.38 ns (ss_hot) | 0.7 to 1.5 ns |
+| GO rise to DTO rise, IBDT = 10 uA | dt | 4.79 ns | 4.55 (ff_cold) to 4.92 ns (ss_hot) | 4.8 ns |
+| any lsu3 edge | shift | 249 ps | 321 ps (ss_hot) | 300 / 500 ps |
+| RST to RSTG (lsu6, on and off) | shift | 291 ps | 361 ps (ss_hot) | 300 / 500 ps |
+
+The reset now runs from DTO's rise until 0.3 to 0.57 ns after RSTR falls (ctl bench: RST is 1.5 to
+2.7 ns wide over the corners). The ctl bench counts 10 of its 10 events at tt, ff_hot and ff_cold
+and 9 at ss_hot and ss_cold: there the longer cycle puts its stand-in photon E inside the previous
+event's recharge, where the restore holds its sense node, so E gives only a 150 ps DET glitch. The
+pixel benches, whose SPAD keeps avalanching until it is quenched, count every photon (sweep: 18 of
+18 at every corner).
+
+## Crossings
+`make crossings` (signoff/crossings.toml) runs each block's bench and the pixel's quench and idle
+once at the crossings beyond the locked corners: ss at -40 C with res and cap low (ss_cold_rclow),
+ff at 85 C with every rail at its low edge and res and cap high (ff_hot_low), ss at 85 C with VDD6
+at its low edge and VDD3 at its high edge (rails_apart, design review R5), and sf and fs at 27 C.
+Run on 2026-12-23 on the tree of commit 463a1b7 (drawn cells extracted).
+
+| figure | ss_cold_rclow | ff_hot_low | rails_apart | sf | fs | row |
+|---|---|---|---|---|---|---|
+| quench fall, ps | 817 | 947 | 969 | 857 | 870 | 800: missed, as at the locked corners |
+| quench reaction, ps | 930 | 1017 | 1054 | 962 | 966 | 1500 |
+| quench recharge, ps | 405 | 496 | 727 | 465 | 404 | 1000 |
+| dead time, ns | 5.91 | 6.94 | 7.09 | 6.71 | 6.47 | 5 to 10 |
+| quench pulses | 2 | 2 | 2 | 2 | 2 | 2 |
+| idle SENSE - VRST 5 ns after arming, mV | -0.14 | 4.22 | 4.69 | 6.80 | -2.73 | within 15 |
+| idle pulses | 0 | 0 | 0 | 0 | 0 | 0 |
+| VPB phase margin, deg | 85.2 | 87.4 | 86.2 | 85.9 | 85.7 | 60 |
+| comparator SENSE to OUT, ps | 857 | 918 | 975 | 868 | 899 | 250 / 400: missed |
+| comparator current, uA | 392 | 363 | 388 | 411 | 356 | 400 (block budget): over at sf |
+| divider restore, ps | 844 | 1117 | 1297 | 1081 | 975 | 2000 |
+| kick, KIN to QG half swing, ps | 158 | 172 | 177 | 156 | 161 | 250 |
+| reset path, mA (RSTG at VDD3) | 3.12 | 3.05 | 2.55 | 3.61 | 4.24 | 2.2 |
+| quench path, mA (QG 2.5 V, CAT 1 V) | 9.64 | 7.58 | 7.10 | 9.25 | 8.05 | 7 at ss_cold |
+| lsu6 on / off, ps | 293 / 347 | 303 / 291 | 371 / 357 | 277 / 303 | 292 / 281 | 300 / 500 |
+
+At rails_apart RSTG reaches VDD3 and the reset path still carries 2.55 mA, so the recharge (727 ps)
+meets its row: design review R5 holds. The comparator's 411 uA at sf is over its block budget of
+400 uA; the power row is judged at tt.
