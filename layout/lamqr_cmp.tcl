@@ -10,33 +10,6 @@ dict set sizes XIBP {2 0.5 4}
 # dummies: the pair's unit
 foreach d {XDA1 XDA2 XDB1 XDB2} { dict set sizes $d [dict get $sizes XM1A] }
 
-# kit device centred at cx cy; gate contacts on side (n or s), strips run the other way
-proc mos {name cell w l nf cx cy side} {
-    box 0 0 0 0
-    getcell $cell child 0 0 parent [g $cx]um [g $cy]um
-    identify $name
-    set fb [cellname list property $cell FIXED_BBOX]
-    set pitch [expr {$l + 0.29}]
-    set strips {}
-    for {set i 0} {$i <= $nf} {incr i} {
-        lappend strips [expr {$cx + ($i - $nf / 2.0) * $pitch}]
-    }
-    # gate strap over every finger's contact
-    set half [expr {(($nf - 1) * $pitch + $l) / 2.0}]
-    if {$side eq "n"} {
-        set y1 [expr {$cy + $w / 2.0 + 0.21}]; set y2 [expr {$cy + $w / 2.0 + 0.45}]
-        set send [expr {$cy - $w / 2.0}]
-    } else {
-        set y1 [expr {$cy - $w / 2.0 - 0.45}]; set y2 [expr {$cy - $w / 2.0 - 0.21}]
-        set send [expr {$cy + $w / 2.0}]
-    }
-    rect metal1 [expr {$cx - $half}] $y1 [expr {$cx + $half}] $y2
-    return [dict create cx $cx gy [expr {($y1 + $y2) / 2.0}] strips $strips send $send \
-        ringx [expr {$cx + [lindex $fb 0] * 0.005}] \
-        ringlo [expr {$cy + [lindex $fb 1] * 0.005}] \
-        ringhi [expr {$cy + [lindex $fb 3] * 0.005}]]
-}
-
 # m1 riser from y1 to a via1 on the met2 track at y2
 proc riser {x y1 y2 {net ""}} {
     global risers
