@@ -147,15 +147,6 @@ foreach net {RSTR3 RB WG} i {0 1 2} { dict set ytrack B,$net [expr {$yB - $i * $
 
 # risers from every terminal to its track; collect each track's extent
 set span [dict create]
-proc reach {key x} {
-    global span
-    if {[dict exists $span $key]} {
-        lassign [dict get $span $key] a b
-        dict set span $key [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
-    } else {
-        dict set span $key [list $x $x]
-    }
-}
 foreach d $devs {
     set isp [expr {[dict get $d body] eq "VDD3"}]
     set gch [expr {$isp ? "T" : "B"}]

@@ -223,15 +223,6 @@ dict for {k st} $stacks {
 
 # risers from every terminal to its track; each track spans its terminals
 set span [dict create]
-proc reach {key x} {
-    global span
-    if {[dict exists $span $key]} {
-        lassign [dict get $span $key] a b
-        dict set span $key [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
-    } else {
-        dict set span $key [list $x $x]
-    }
-}
 dict for {name d} $devs {
     set gch [dict get $d gch]
     set sch [dict get $d sch]

@@ -70,7 +70,7 @@ proc strips {d first {n 0}} {
 }
 
 # strips i, i+2, ... of d carried on m1 and m2 to y
-proc reach {d first y {layers {metal1 metal2}}} {
+proc strapto {d first y {layers {metal1 metal2}}} {
     set s [dict get $d strips]
     set edge [expr {$y > [dict get $d y1] ? [dict get $d y1] - 0.1 : [dict get $d y0] + 0.1}]
     for {set i $first} {$i < [llength $s]} {incr i 2} {
@@ -112,8 +112,8 @@ strips $mcn 1 2
 rect metal1 -2.53 10.2 2.53 11.0
 rect metal2 -2.53 10.2 2.53 11.0
 v1 -2.47 10.33 2.47 10.87
-reach $mq 1 10.2 metal1
-reach $mcn 0 11.0 metal1
+strapto $mq 1 10.2 metal1
+strapto $mcn 0 11.0 metal1
 
 # keeper mirror: cascode, NB mirror, EN3 switch, stacked beside the cascode
 set mkc [dev XMKC nfet 1   0.5 1 4.405 20.2 t]
@@ -137,8 +137,8 @@ set mkd [dev XMKD pfet 20 0.5 1 4.405 28.0 b]
 rect metal1 -1.74 37.6 [expr {$xk + 0.16}] 38.4
 rect metal2 -1.74 37.6 1.74 38.4
 v1 -1.68 37.73 1.68 38.27
-reach $mcp 0 37.6 metal1
-reach $mr 1 38.4 metal1
+strapto $mcp 0 37.6 metal1
+strapto $mr 1 38.4 metal1
 
 # turn-off compensation, sizes from the schematic: MCB beside the reset switch's top,
 # CM over the switch just above RX, the CB resistor outside the well
@@ -171,8 +171,8 @@ getcell $rcb child 0 0 parent -5.9um [g [expr {$ycb - $l / 2.0 - 1.0}]]um
 identify XRCB
 set yr [expr {$ycb - $l - 2.0}]
 strips $mcb 1 2
-reach $mcb 1 51.3 metal2
-reach $mcb 0 [expr {$ycb - 0.13}] metal1
+strapto $mcb 1 51.3 metal2
+strapto $mcb 0 [expr {$ycb - 0.13}] metal1
 # RX: one via stack on the bar up to CM's top plate
 v2 -0.45 37.73 0.45 38.27
 rect via3 -0.4 37.7 0.4 38.3
@@ -194,7 +194,7 @@ rect nwell -4.63 24.0 6.93 52.07
 rect metal2 -4.3 -1.75 6.6 -0.6
 v1 -4.0 -1.285 6.3 -1.025
 v2 -4.0 -1.6 6.3 -0.75
-reach $mq 0 -0.6 metal2
+strapto $mq 0 -0.6 metal2
 # the EN3 switch's source to the ring's right side
 set x [lindex [dict get $mke strips] 1]
 v1 [expr {$x - 0.13}] 15.5 [expr {$x + 0.13}] 16.5
@@ -205,7 +205,7 @@ v1 6.325 15.6 6.585 16.4
 rect metal2 -4.63 51.3 6.93 52.8
 v1 -4.0 51.465 6.3 51.725
 v2 -4.0 51.6 6.3 52.6
-reach $mr 0 51.3 metal2
+strapto $mr 0 51.3 metal2
 foreach d [list $mk $mkd] i {1 0} {
     set x [lindex [dict get $d strips] $i]
     rect metal1 [expr {$x - 0.16}] 47.9 [expr {$x + 0.16}] 51.6
@@ -213,8 +213,8 @@ foreach d [list $mk $mkd] i {1 0} {
 
 # CAT: one plate between the two cascodes
 rect metal2 -2.53 21.45 2.53 25.15
-reach $mcn 1 21.45 metal2
-reach $mcp 1 25.15 metal2
+strapto $mcn 1 21.45 metal2
+strapto $mcp 1 25.15 metal2
 
 # gates
 # QG

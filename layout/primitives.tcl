@@ -73,3 +73,14 @@ proc mos {name cell w l nf cx cy side} {
     return [dict create cx $cx gy $gy strips $strips send $send ringx $ringx \
         ringlo $ringlo ringhi $ringhi right $right fb $fb]
 }
+
+# widen the extent of track key (in the global dict span) to take in x
+proc reach {key x} {
+    global span
+    if {[dict exists $span $key]} {
+        lassign [dict get $span $key] a b
+        dict set span $key [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+    } else {
+        dict set span $key [list $x $x]
+    }
+}
