@@ -1,17 +1,3 @@
-// LAMQR production-test sequencer.
-//
-// A rising edge of TEST (synchronised) clears the PULSE counter and fires 16 test pulls on TPULL,
-// one at a time. Each pull raises TPULL for PULL_CYCLES clock cycles; the next pull waits until the
-// synchronised count has moved on from its value at the pull and the synchronised PULSE is low,
-// then for REARM_CYCLES more. A pull that sees no count within TIMEOUT_CYCLES of its start ends the
-// burst as a failure. Once the burst is over and the count has been stable for STABLE_CYCLES, COUNT
-// and PASS (COUNT == 16 and no time-out) are latched and DONE rises; they hold until the next burst.
-//
-// PULSE may be shorter than a clock period, so its rising edges are counted in PULSE's own domain by
-// a Gray-coded counter (clocked by PULSE, cleared asynchronously by the sequencer before the burst).
-// The sequencer reads it through a two-flop synchroniser on every bit: one bit changes per count, so
-// a sample taken mid-change is either the old or the new value, never a third one.
-
 `timescale 1ns/1ps
 
 module lamqr_seq #(
@@ -31,10 +17,10 @@ module lamqr_seq #(
     output logic       done,    // count and pass are valid
     output logic [4:0] count    // PULSE rising edges counted in the last burst
 );
-// d_cosim (ivlng) takes the inputs, then the outputs, each in declaration order, a vector's bits most
-// significant first: clk rst_n test pulse | tpull pass done count[4] .. count[0].
+    // d_cosim (ivlng) takes the inputs, then the outputs, each in declaration order, a vector's bits
+    // most significant first: keep this port order
 
-    // ---- PULSE domain: Gray-coded counter of PULSE rising edges ----
+    // PULSE's own domain: a Gray counter of its rising edges
     logic       cnt_clr;        // from the sequencer's own flop, so it never glitches
     logic [4:0] pc_bin, pc_gray;
     wire        pc_rst_n = rst_n & ~cnt_clr;
@@ -49,7 +35,7 @@ module lamqr_seq #(
         end
     end
 
-    // ---- clock domain: synchronisers ----
+    // synchronisers
     logic [4:0] g_s1, g_s2;     // two flops on every Gray bit
     logic [2:0] test_s;         // two synchronising flops and one for the edge
     logic [1:0] pulse_s;        // two synchronising flops
@@ -71,18 +57,19 @@ module lamqr_seq #(
     wire test_rise = test_s[1] & ~test_s[2];
     wire pulse_low = ~pulse_s[1];
 
-    // Gray to binary on the synchronised value.
+    // gray to binary
     logic [4:0] cnt_s;
     always_comb
         for (int i = 0; i < 5; i++) cnt_s[i] = ^(g_s2 >> i);
 
-    // ---- the sequencer ----
+    // sequencer
     typedef enum logic [2:0] {IDLE, CLEAR, PULL, WAIT, REARM, SETTLE} state_t;
     state_t     state;
     logic [7:0] timer;          // cycles in the current step; also the pull's time-out
     logic [4:0] pulls;          // pulls fired so far
     logic [4:0] cnt_at_pull;    // the synchronised count when this pull started
     logic [4:0] cnt_last;       // for the stability check
+    logic [7:0] settle_age;     // cycles in SETTLE
     logic       timed_out;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -92,6 +79,7 @@ module lamqr_seq #(
             pulls       <= '0;
             cnt_at_pull <= '0;
             cnt_last    <= '0;
+            settle_age  <= '0;
             timed_out   <= 1'b0;
             cnt_clr     <= 1'b0;
             tpull       <= 1'b0;
@@ -111,7 +99,7 @@ module lamqr_seq #(
                     pass      <= 1'b0;
                     count     <= '0;
                 end
-                // Hold the clear, then give the synchronisers time to read zero.
+                // hold the clear, then let the synchronisers read zero
                 CLEAR: begin
                     if (timer == CLEAR_CYCLES - 1) cnt_clr <= 1'b0;
                     if (timer == CLEAR_CYCLES + 2) begin
@@ -126,23 +114,25 @@ module lamqr_seq #(
                     state <= WAIT;
                     tpull <= 1'b0;
                 end
-                // The timer runs on from the pull's start.
+                // the timer runs on from the pull's start
                 WAIT: begin
                     if (cnt_s != cnt_at_pull && pulse_low) begin
                         state <= REARM;
                         timer <= '0;
                     end else if (timer == TIMEOUT_CYCLES - 1) begin
-                        state     <= SETTLE;
-                        timer     <= '0;
-                        timed_out <= 1'b1;
-                        cnt_last  <= cnt_s;
+                        state      <= SETTLE;
+                        timer      <= '0;
+                        settle_age <= '0;
+                        timed_out  <= 1'b1;
+                        cnt_last   <= cnt_s;
                     end
                 end
                 REARM: if (timer == REARM_CYCLES - 1) begin
                     timer <= '0;
                     if (pulls == PULLS) begin
-                        state    <= SETTLE;
-                        cnt_last <= cnt_s;
+                        state      <= SETTLE;
+                        settle_age <= '0;
+                        cnt_last   <= cnt_s;
                     end else begin
                         state       <= PULL;
                         tpull       <= 1'b1;
@@ -150,10 +140,17 @@ module lamqr_seq #(
                         pulls       <= pulls + 5'd1;
                     end
                 end
-                // Latch once the count has stood still for STABLE_CYCLES with PULSE low.
+                // latch once the count has stood still with PULSE low; a PULSE held high (IBDT
+                // open) or a count still moving after TIMEOUT_CYCLES fails the burst
                 SETTLE: begin
-                    cnt_last <= cnt_s;
-                    if (cnt_s != cnt_last || !pulse_low) begin
+                    cnt_last   <= cnt_s;
+                    settle_age <= settle_age + 8'd1;
+                    if (settle_age == TIMEOUT_CYCLES - 1) begin
+                        state <= IDLE;
+                        count <= cnt_s;
+                        pass  <= 1'b0;
+                        done  <= 1'b1;
+                    end else if (cnt_s != cnt_last || !pulse_low) begin
                         timer <= '0;
                     end else if (timer == STABLE_CYCLES - 1) begin
                         state <= IDLE;
