@@ -1,8 +1,4 @@
 LAMQR burst bench: twelve seeded photons at the typical corner
-* Pixel and SPAD at IBDT = 10 uA; EN low for 20 ns, then up. Eight photons far apart, two inside an
-* earlier hold (not counted), two during a recharge (each counted once): tests/cases/burst_photons.sp,
-* written by tests/cases/photons_gen.py. benches/measure.py counts PULSE's rising edges and takes the
-* largest avalanche charge of any photon.
 .param ibdt=10u
 .include benches/pixel_env.sp
 XPIX cat vref vrst ibc ibdt en tpull pulse vdd6 vdd3 vdd18 0 lamqr_pixel

@@ -1,33 +1,4 @@
 lamqr_ctl bench: the control sequence with lamqr_dt, playing the pixel
-* lamqr_ctl and lamqr_dt (IBDT = 10 uA) on transistors. A small stand-in for the pixel makes DET:
-* node S (60 fF) is the sense node; an avalanche is a current pulled from S, the test pull is
-* an NMOS on TP through 1 kOhm, and RSTR restores S through a PMOS and 1 kOhm, so DET falls
-* about 0.4 ns after RSTR rises, as the comparator's would. DET = S inverted by three gates.
-*
-* Stimulus and the count it must give (pulses = 10):
-*   0-20 ns   EN = 0; EN rises at 20 ns: the enable sequence runs, masked        no count
-*   22 ns     TPULL rising edge while not armed                                  no count
-*   30 ns     photon A at rest                                                   1
-*   40 ns     TPULL rising edge while armed, held 8 ns (past the rearm)         2
-*   52 ns     photon B; TPULL edge at 53 ns and photon C at 54 ns, both in B's
-*             hold                                                               3
-*   62 ns     photon D; a second avalanche starts about when D's recharge does
-*             and is seen once RSTR falls                                        4, 5
-*   78 ns     photon E; a strong avalanche around E's recharge: DET is already
-*             high when the clear is due                                         6, 7
-*   95 ns     photon F; EN falls at 97 ns (mid-hold), rises at 105 ns            8
-*   115 ns    TPULL rising edge while armed                                      9
-*   125 ns    photon G                                                           10
-*   134 ns    EN falls while armed                                               no count
-* Prints pulses, det_to_pulse_ps, go_to_hold_ns, rst_width_ps, rst_to_rstr_ps,
-* rstr_to_clear_ps, pulse_low_min_ps (the two back-to-back events),
-* recharge_to_arm_ns (DTO rise to ARM rise), all on event A except where named, and
-* hold_to_rst_ps (HOLD fall to RST rise: positive = no overlap) and the rising-edge counts
-* of HOLD, RST, RSTR and ARM, which a glitch would raise (expected 11 each: ten events with a
-* hold and EN falling at 134 ns; eleven dead times, F's cut short by EN; eleven rearms).
-* tp_pulls counts TP's rising edges (expected 2: the edges at 40 and 115 ns).
-* rstr_to_clear_ps is taken on the latch Q itself (xctl.q), rstr_to_gofall_ps on GO;
-* det_to_go_ps and dto_to_rst_ps are the interface budget's rows.
 
 Vdd vdd18 0 {vdd}
 
@@ -74,7 +45,7 @@ Cl7 enc 0 2f
 XL7n 0 enc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XL7p vdd18 enc vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- pixel stand-in (bench only) ----
+* pixel stand-in (bench only)
 Cs s 0 60f
 * restore: RSTR inverted, PMOS 2/0.15 and 1 kOhm to VDD18
 XRIn rstrb rstr 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -112,7 +83,7 @@ tran 5p 138n 0 10p
 meas tran vdd_v find v(vdd18) at=1n
 let hv = vdd_v/2
 
-* --- event A (photon at 30 ns) ---
+* event A (photon at 30 ns)
 meas tran a_det when v(det)=$&hv rise=1 from=29n
 meas tran a_pulse when v(pulse)=$&hv rise=1 from=29n
 meas tran a_go when v(go)=$&hv rise=1 from=29n
@@ -136,7 +107,7 @@ let recharge_to_arm_ns = (a_arm - a_dto)*1e9
 let dto_to_rst_ps = (a_rst - a_dto)*1e12
 let hold_to_rst_ps = (a_rst - a_holdf)*1e12
 
-* --- back-to-back events: PULSE low between D and its follower, E and its follower ---
+* back-to-back events: PULSE low between D and its follower, E and its follower
 meas tran d_pf when v(pulse)=$&hv fall=1 from=63n
 meas tran d_pr when v(pulse)=$&hv rise=1 from=63n
 meas tran e_pf when v(pulse)=$&hv fall=1 from=79n
@@ -148,8 +119,8 @@ if low_e < low_d
   let pulse_low_min_ps = low_e
 end
 
-* --- the disabled state (EN = 0 since power-up at 15 ns, since 134 ns at 137.5 ns): HOLD,
-* RSTR high; RST, ARM, GO, PULSE, TP, ENC low; disabled_wrong counts outputs found otherwise ---
+* the disabled state (EN = 0 since power-up at 15 ns, since 134 ns at 137.5 ns): HOLD,
+* RSTR high; RST, ARM, GO, PULSE, TP, ENC low; disabled_wrong counts outputs found otherwise
 let disabled_wrong = 0
 foreach tchk 15n 137.5n
   meas tran w_hold find v(hold) at=$tchk
@@ -164,7 +135,7 @@ foreach tchk 15n 137.5n
   let disabled_wrong = disabled_wrong + (w_go gt hv) + (w_pulse gt hv) + (w_tp gt hv) + (w_enc gt hv)
 end
 
-* --- rising-edge counts: samples above VDD18/2 after samples below ---
+* rising-edge counts: samples above VDD18/2 after samples below
 let np = length(v(pulse))
 let pb = v(pulse) gt hv
 let pulses = mean(pb[1,np-1] gt pb[0,np-2])*(np-1)

@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""LAMQR's bench measurements: the figures of the pixel benches, taken from the waveforms that
-each deck writes with ngspice's wrdata (one time column, then one column a vector, names on the
-first line), and printed as 'name = number' for the sign-off command.
-
-Usage: python3 benches/measure.py BENCH [FILE]   (FILE defaults to BENCH.txt in $SIGNOFF_DIR, the
-run's folder, or else in the current folder)
-
-Definitions (Architecture, "Benches"): rest is CAT just before an event; 90 % and 10 % are of
-rest above VSS; reaction ends when QG crosses the middle of its rest and its peak; the start of
-recharge is CAT rising through 10 %; the dead time runs from the 200 mV crossing to that start.
-Any missing column, unparsed line or missing edge is an error (exit 1), never a zero.
-"""
+# usage: python3 benches/measure.py BENCH [FILE]; FILE defaults to BENCH.txt in $SIGNOFF_DIR
 
 import math
 import os
@@ -21,7 +10,7 @@ class MeasureError(Exception):
     """A figure that can't be taken: the run that asked for it must fail."""
 
 
-# ---------------------------------------------------------------- waveforms
+# waveforms
 def load(path):
     """{name: [values]} from a wrdata file whose first line names the columns; the first column is time."""
     try:
@@ -60,7 +49,7 @@ def need(wave, *names):
     return [wave[name] for name in names]
 
 
-# ---------------------------------------------------------------- primitives
+# primitives
 def crossings(time, values, level, edge):
     """Times where values cross level going up ('rise') or down ('fall'), linearly interpolated."""
     if edge not in ("rise", "fall"):
@@ -132,7 +121,7 @@ def worst_inside(values, low, high):
     return worst(values, key=lambda value: max(low - value, value - high))
 
 
-# ---------------------------------------------------------------- one quench event
+# one quench event
 def quench_event(wave, photon, limit):
     """Figures of the event started by a photon at time photon, using samples before limit."""
     time, cat, qg = need(wave, "time", "cat", "qg")
@@ -192,7 +181,7 @@ def pulses(wave):
     return count_edges(time, pulse, max(pulse) / 2) if max(pulse) > 0.9 else 0
 
 
-# ---------------------------------------------------------------- benches
+# benches
 def quench(wave):
     found = events(wave)
     figures = {

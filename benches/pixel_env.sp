@@ -1,7 +1,4 @@
-* The pixel's surroundings, shared by the pixel benches (a bench part, not IP): rails, references
-* through their line impedance, bias currents with a realistic output impedance, the SPAD with its
-* pad, and PULSE's pin load. A bench that includes it instantiates XPIX itself and drives EN, TPULL,
-* PH (photon trigger) and the anode AN.
+* pixel surroundings, included by the pixel benches
 .include benches/spad.sp
 .include cells/lamqr_pixel.sp
 V6   vdd6  0 {vdd6}

@@ -1,7 +1,4 @@
 LAMQR power bench: periodic avalanches at 40 Mcounts/s
-* Pixel and SPAD at IBDT = 10 uA; EN low for 20 ns, then up; a photon every 25 ns from 60 ns. The
-* power is the mean of p = v*i from each rail over four whole periods (85 to 185 ns), after two
-* periods of settling; benches/measure.py takes it with the worst fall time of the events.
 .param ibdt=10u
 .include benches/pixel_env.sp
 XPIX cat vref vrst ibc ibdt en tpull pulse vdd6 vdd3 vdd18 0 lamqr_pixel

@@ -1,5 +1,4 @@
 LAMQR production-test bench: the sequencer in the loop fires 16 test pulls, IBDT = 10 uA
-* The shortest dead time; the body is benches/prodtest_body.sp.
 .param ibdt=10u
 .include benches/prodtest_body.sp
 .tran 20p 720n 0 20p

@@ -1,10 +1,4 @@
-* LAMQR production-test bench body, shared by benches/prodtest.sp (IBDT = 10 uA) and
-* benches/prodtest1.sp (IBDT = 1 uA, the longest dead time); each sets ibdt and the run's length.
-* The pixel's anode sits at -18 V (below breakdown at every corner: no avalanche).
-* rtl/lamqr_seq.sv runs in Icarus through d_cosim (build/seq.vvp, from `make seq`); its TPULL
-* reaches the pixel through a kit buffer on VDD18, and the pixel's PULSE comes back to it. EN is low
-* for 20 ns, then up; TEST rises at 60 ns. benches/measure.py reads the latched count and pass flag
-* and counts the pulls and pulses on the wires.
+* lamqr production-test body, included by prodtest.sp and prodtest1.sp
 .include benches/pixel_env.sp
 XPIX cat vref vrst ibc ibdt en tpull pulse vdd6 vdd3 vdd18 0 lamqr_pixel
 Van an 0 -18

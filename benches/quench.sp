@@ -1,7 +1,4 @@
 LAMQR quench bench: two avalanches, the second 0.5 ns after the pixel rearms
-* Pixel and SPAD at IBDT = 10 uA. EN is low for 20 ns, then rises with a real edge (no .ic on any
-* node). Photon 1 arrives at 60 ns with the pixel at rest; photon 2 arrives 0.5 ns after PULSE falls
-* (the pixel has just rearmed). benches/measure.py takes the figures, the worse of the two events.
 .param ibdt=10u
 .include benches/pixel_env.sp
 XPIX cat vref vrst ibc ibdt en tpull pulse vdd6 vdd3 vdd18 0 lamqr_pixel

@@ -5,7 +5,7 @@ V18 vdd18 0 {vdd}
 V3 vdd3 0 {vdd3}
 V6 vdd6 0 {vdd6}
 
-* ---- lsu3, lsu3h: A rises at 5 ns and falls at 15 ns (1.8 V source, 50 ps edges, 1 kOhm) ----
+* lsu3, lsu3h: A rises at 5 ns and falls at 15 ns (1.8 V source, 50 ps edges, 1 kOhm)
 VA a_src 0 PWL(0 0 5n 0 5.05n {vdd} 15n {vdd} 15.05n 0)
 RA3 a_src a3 1k
 RA3H a_src a3h 1k
@@ -18,7 +18,7 @@ VM18H vdd18 s18_u3h 0
 xu3h a3h y3h s18_u3h s3_u3h 0 lamqr_lsu3h
 CY3H y3h 0 20f
 
-* ---- lsu6: A rises at 5 ns and falls at 15 ns, then a 0.6 ns pulse at 20 ns (t_rst at tt) ----
+* lsu6: A rises at 5 ns and falls at 15 ns, then a 0.6 ns pulse at 20 ns (t_rst at tt)
 VA6 a6_src 0 PWL(0 0 5n 0 5.05n {vdd} 15n {vdd} 15.05n 0 20n 0 20.05n {vdd} 20.6n {vdd} 20.65n 0)
 RA6 a6_src a6 1k
 VM6A vdd3 s3_u6 0
@@ -28,7 +28,7 @@ xu6 a6 y6 s18_u6 s3_u6 s6_u6 0 lamqr_lsu6
 * RSTG load: the gate of the wide reset PMOS, whose source is VDD6
 CY6 y6 vdd6 60f
 
-* ---- lsd: 0-3.3 V source behind 1 kOhm, 50 ps edges; load a 1.8 V inverter's gate and 5 fF ----
+* lsd: 0-3.3 V source behind 1 kOhm, 50 ps edges; load a 1.8 V inverter's gate and 5 fF
 VD d_src 0 PWL(0 0 5n 0 5.05n {vdd3} 15n {vdd3} 15.05n 0)
 RD d_src ad 1k
 VMD3 vdd3 s3_d 0
@@ -39,7 +39,7 @@ XLP ydl yd vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 CYD yd 0 5f
 CYDL ydl 0 2f
 
-* ---- VDD18 absent: A rises at 3 ns (lsu3, lsu6) to set the other state; VDD18 falls at 20 ns ----
+* VDD18 absent: A rises at 3 ns (lsu3, lsu6) to set the other state; VDD18 falls at 20 ns
 VOFF v18off 0 PWL(0 {vdd} 20n {vdd} 21n 0)
 VAO aoff_src 0 PWL(0 0 3n 0 3.05n {vdd} 20n {vdd} 21n 0)
 RAO3 aoff_src ao3 1k
@@ -58,7 +58,7 @@ VOFF0 v18zero 0 0
 xdo ado ydo vdd3 v18zero 0 lamqr_lsd
 CDO ydo 0 5f
 
-* ---- lsu6 with no edge: A ramps up over 30 ns and down again; the level alone must set and clear ----
+* lsu6 with no edge: A ramps up over 30 ns and down again; the level alone must set and clear
 VAS as_src 0 PWL(0 0 40n 0 70n {vdd} 100n {vdd} 130n 0)
 RAS as_src as 1k
 VMS3 vdd3 s3_s6 0
@@ -68,7 +68,7 @@ VMS0 s0_s6 0 0
 xs6 as ys6 s18_s6 s3_s6 s6_s6 s0_s6 lamqr_lsu6
 CS6 ys6 vdd6 60f
 
-* ---- lsu6 through the rail orders (its own rails r6, r3, r18 through ammeters; 60 fF to r6) ----
+* lsu6 through the rail orders (its own rails r6, r3, r18 through ammeters; 60 fF to r6)
 * VDD6 first with VDD3 >= VDD6 - 5.0 V; VDD18 last; A toggles; VDD18 drops with A high;
 * (then 28 ns without VDD18) VDD6 down to VDD3 - 0.3 V; VDD3 down to VDD6 - 4.95 V; both down.
 VR6 r6 0 PWL(0 0 2n 0 12n {vdd6} 100n {vdd6} 105n {vdd3-0.3} 115n {vdd3-0.3} 120n {vdd6} 135n {vdd6} 145n 0)

@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""LAMQR stress bench (a command bench): runs benches/stress.sp with a measure of every MOS gate's
-largest voltage to its source, drain and body added, and prints
-
-    oxide_max_v     the largest over every g5v0d10v5 device (locked row: at most 5.5 V)
-    oxide18_max_v   the largest over every 01v8 device (project row: at most 1.98 V)
-    crowbar_ma      the largest current of any rail while the rails move
-    disabled_uw     the rails' power with EN low
-
-The devices are found by flattening the deck's instances through the cells' netlist
-($SIGNOFF_NETLIST) and the top (cells/lamqr_pixel.sp). Any ngspice error, a missing measure or a
-device left unmeasured fails the run (exit 1).
-"""
+# usage: python3 benches/stress.py, from the project's root, under signoff (a command bench)
 
 import os
 import re

@@ -1,14 +1,4 @@
 LAMQR stress bench: rail ramps, EN toggled mid-event, an avalanche and a test pull
-* Run by benches/stress.py, which adds a measure of every MOS gate's largest voltage to its source,
-* drain and body (g5v0d10v5 against 5.5 V, 01v8 against 1.98 V) at the marked line of the control block.
-* Rail order (datasheet): VDD3 >= VDD6 - 5.0 V and VDD6 >= VDD3 - 0.3 V at all times; VDD18 free.
-*   0-100 ns VDD6 up; 20-120 ns VDD3 up; 150-200 ns VDD18 up (last); EN up at 250 ns;
-*   photon at 300 ns, EN down at 302 ns (mid-event) and up at 320 ns; TPULL rises at 350 ns;
-*   photon at 380 ns; EN down at 400 ns (disabled before the rails go);
-*   420-470 ns VDD18 down (first); 500-600 ns VDD3 and 510-600 ns VDD6 down;
-*   650-700 ns VDD18 up (first, this time); 700-800 ns VDD6 and 710-810 ns VDD3 up.
-* crowbar_ma is the largest current of any rail while the rails move (0-245 and 420-850 ns), where
-* no avalanche or recharge runs; disabled_uw is the rails' power with EN low (220-245 ns).
 .include benches/spad.sp
 .include cells/lamqr_pixel.sp
 V6   vdd6  0 pwl(0 0 100n {vdd6} 510n {vdd6} 600n 0 700n 0 800n {vdd6})

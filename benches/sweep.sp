@@ -1,8 +1,4 @@
 LAMQR sweep bench: a second photon at nine times across the recharge and the rearm
-* Pixel and SPAD at IBDT = 10 uA; EN low for 20 ns, then up. Nine pairs 25 ns apart: the second
-* photon of each pair arrives 0 to 2 ns after CAT starts to rise again (tests/cases/sweep_photons.sp,
-* written by tests/cases/photons_gen.py): each pair must count twice. benches/measure.py counts
-* PULSE's rising edges and takes the largest avalanche charge of any photon.
 .param ibdt=10u
 .include benches/pixel_env.sp
 XPIX cat vref vrst ibc ibdt en tpull pulse vdd6 vdd3 vdd18 0 lamqr_pixel

@@ -1,14 +1,4 @@
-* lamqr_lsu3h: 1.8 V logic to 3.3 V, Y = A. No static current; Y = VDD3, held, while VDD18 is absent.
-*
-* A cross-coupled PMOS shifter on VDD3 whose thick NMOS pull-downs take A and its 1.8 V inverse AB
-* straight on their gates (1.71 V at ss_cold), then a VDD3 inverter to Y, with AB also pulling Y
-* down directly (MN5) so that Y's fall does not wait for the latch. A VDD18-absent detector on
-* VDD3 (two diode-stacked thick PMOS against an NMOS gated by VDD18) raises DN only when VDD18 is
-* missing; DN then forces the latch to the Y = VDD3 side. With VDD18 present DN sits at VSS and the
-* stack carries only subthreshold current, since VDD3 - VDD18 (1.58 V at most over the corners) stays
-* below two thick-PMOS thresholds.
-*
-* Nodes: AB = not A (1.8 V); X = A at 3.3 V (pulled low by AB); XB = not A (pulled low by A); Y = not XB.
+* lamqr_lsu3h
 .subckt lamqr_lsu3h A Y VDD18 VDD3 VSS
 * 1.8 V inverter for AB: drives the 4/0.5 pull-down, the 2/0.5 rise assist and MN5
 XMI1 AB A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; drives 14 um of thick gate (about 20 fF)

@@ -1,65 +1,6 @@
-* lamqr_lsu6: 1.8 V logic to the VDD3-VDD6 domain, for RSTG (the reset PMOS gate).
-* Y = VDD3 (reset on) when A = 1; Y = VDD6 when A = 0 or while VDD18 is absent.
-*
-* The output is a latch of two nodes in the VDD3-VDD6 domain, Z and Y = not Z (Y drives 60 fF of
-* reset-PMOS gate). Z is moved by charge packets and one wide PMOS, so that no edge waits on a weak
-* cross-coupled device, and no node is pulled by a current that has to be stopped in time:
-* - Packet: a MIM whose bottom plate is driven by 1.8 V logic, whose top plate F sits at the source of
-*   an NMOS cascode whose drain is the node to pull. At rest the cascode's gate (BG, BZ) is at VDD3 and
-*   F sits above its cut-off. When the bottom plate falls, F drops about 1.5 V, and the same 1.8 V edge,
-*   one gate later, lifts the cascode's gate about 1.1 V through a second MIM (CBG, CBZ): the cascode
-*   lets charge flow from the node into F until F is back near the boosted gate less Vtn. The charge
-*   is fixed by the MIMs and VDD18, not by a pulse width, so it moves the node by a set amount and
-*   does not go on pulling. The boost is what lets F rest above the cut-off (no current at rest) and
-*   still take a full packet. RBG, RBZ (15 kOhm) return the gates to VDD3 within about 2 ns.
-* - Reset off (A falling): D2 = NAND(AB, E3) falls for the delay line's length (E3 = A delayed, 0.25
-*   to 0.45 ns over corners) and drops FZ: the packet takes Z about 3 V down in about 0.1 ns; Y rises
-*   through MO1; MZN (gate Y) then holds Z at VDD3. MZF (gate BZ) conducts only while BZ is boosted:
-*   it takes Z to VDD3 from either side, so the packet cannot take Z far below VDD3 (p-well junctions).
-* - Reset on (A rising): ABK (A inverted, fast fall) drops FG: a packet on the light node G (MU's gate,
-*   about 40 fF) takes it 3.5 to 4.5 V down in 60 ps; MU (22 um) lifts Z; Y falls through MO2.
-*   MUC, in series with MU, is gated by ZD (Z through two inverters, fast on Z's rise, slow on its
-*   fall): it turns MU's path off once Z is high, so that MU (G still low) cannot fight the next
-*   reset-off packet, and back on only after G has returned to VDD6 (MGR, MGRC, gated by ZF and YD,
-*   lift G once Z has fallen; MGW keeps it there).
-* - Rest of the packet nodes: a drive that returns high kicks F up; a PMOS clamp (gate RREF) takes it
-*   back down. The clamp must not conduct at rest, so its turn-on lies above the cascode's cut-off by a
-*   margin: RREF comes from a replica of both (MR1 as the cascode, gate VDD3 and drain VDD6 like MGG,
-*   MR2 as the clamp, 80 um each at about 15 to 30 nA/um from MR3), and MR1 sits in a p-well of its own tied
-*   to its source RN, without the body effect that raises the cascodes' threshold (their sources sit
-*   about 2.5 V above VSS): RN, and with it the clamps' turn-on, lies that body effect (0.3 to 0.4 V)
-*   above the cascodes' cut-off. Margin (clamp at 10 nA less cascode at 10 nA, shift_ramp bench's
-*   lsu6_clamp_margin_mv): 132 mV at ff_hot, 254 mV at tt, against about 20 mV of 3-sigma mismatch.
-*   At rest F settles between the two; the clamps' largest mean current in the bench's rest windows
-*   (lsu6_clamp_rest_na) is 0.23 uA at tt, 0.33 uA at ff_hot. The drives return slowly (weak PMOS,
-*   about 1 ns), so that the clamps take most of the kick as it comes.
-* - VDD18 absent: DN rises, NVB falls; MSWG, MSWZ hold FG, FZ at VDD3, above the cascodes' cut-off, so
-*   that as VDD3 ramps F is charged from VDD3 and never from G or Z (a charge taken from G would turn
-*   MU on and the reset with it), and MCS opens the clamps' path, so that no current flows from VDD3
-*   through MSWG and the clamps. RREF needs only VDD3 and VDD6, so it is ready when VDD18 comes; the
-*   drives then kick F up once more, and the first edge after that (50 ns on) is about 5 % slower.
-* - Levels: with no edge at all, A = 1 pulls G down and A = 0 (or DN) pulls Z down, each through a
-*   small NMOS-NMOS-PMOS stack whose PMOS (gate VDD3) stops near VDD3 + |Vtp|: they set the latch by
-*   themselves, slowly, and carry no current at rest. The latch feedback on Z (MZP, MZN, gate Y) is
-*   weak enough for them to win at DC.
-* Rest current (shift bench, lsu6_vdd6_static_ua and lsu6_vdd3_static_ua): 1.4 uA at tt and 2.5 uA at
-* ff_hot from VDD6 (the replica and the clamps), under 0.3 uA from VDD3 (MD4) and leakage.
-* Oxide: thick gates see at most VDD6 - VDD3 + |Vtp| in operation; G, the one node that goes well below
-* VDD3 (Z's fall couples into it through MU), stays above 1.4 V (VDD6 - G below 5.3 V; MGF floors it
-* near VDD3 - Vtn); BG, BZ reach VDD3 + 1.3 V. The 1.8 V devices sit on the 1.8 V side only and drive
-* MIM bottom plates and thick gates; the delay line drives MIM loads through minimum devices so that
-* no edge kicks a 1.8 V node past its rail; QG is driven from AB, not from ABK (which FG's MIM pulls
-* below VSS as G is dragged down at reset off).
-*
-* Wells: MO2, MZN, MZF, MF2, MF4, MB2, MSD2, MSD4 sit in one isolated p-well at VDD3, and MR1 in a
-* second isolated p-well at RN, both in one deep n-well at VDD6 (XDPW, XDPR, XDPS: its diodes, so that
-* a supply-order fault shows in the benches). The PMOS n-wells are at VDD6, except: MCLG, MCLZ, MSWG,
-* MSWZ, MV1, MD4 at VDD3; MQ1, MQ2, MR2 at their sources (G, Z, RN).
-* Nodes: AB = not A; ABK = not A (kick drive); E1..E3 delay line; D2 = NAND(AB, E3); QG = not AB,
-* QZ = not D2 (boost drives); FG, FZ packet nodes; BG, BZ cascode gates; CD clamps' drains; RN, RREF
-* replica; G gate of MU; Z latch node (high = reset on); ZF, ZB, ZD, YD delayed copies of Z; Y output.
+* lamqr_lsu6
 .subckt lamqr_lsu6 A Y VDD18 VDD3 VDD6 VSS
-* ---- 1.8 V side ----
+* 1.8 V side
 XMI1 AB A VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; AB: drives the NAND (14 um), the QG driver (10 um), the delay line and the Z level stack in about 35 ps
 XMI2 AB A VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; 2:1, AB's rise starts the reset-off pulse
 XMK1 ABK A VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58  ; kick drive: takes CG (about 180 fF) down in about 40 ps, so the reset-on packet starts one gate after A
@@ -76,12 +17,12 @@ XMN21 D2 AB DN2 VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58
 XMN22 DN2 E3 VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; as MN21
 XMN23 D2 AB VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; NAND pull-ups, weak: D2 returns over about 1 ns, so MCLZ holds FZ near rest
 XMN24 D2 E3 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as MN23
-* ---- charge packets ----
+* charge packets
 XCG FG ABK sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5  ; about 180 fF: a 3.5 to 4.5 V packet on G (about 40 fF) from F at rest or 5 ns after a kick; bottom plate on ABK
 XCZ FZ D2 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5  ; about 265 fF: a 3 V packet on Z (about 100 fF with MO1, MO2, MU); bottom plate on D2
 XMGG G BG FG VSS sky130_fd_pr__nfet_g5v0d10v5 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; packet cascode: moves G in about 60 ps
 XMGZ Z BZ FZ VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; as MGG, for the heavier Z
-* ---- cascode gate boost: BG, BZ rest at VDD3 (RBG, RBZ), kicked up with their packets ----
+* cascode gate boost: BG, BZ rest at VDD3 (RBG, RBZ), kicked up with their packets
 XMBG1 QG AB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; QG = not AB; strong: holds QG near VSS while FG's fall drags BG down, one gate before QG rises
 XMBG2 QG AB VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; drives CBG (85 fF) up in about 50 ps; holds QG at VDD18 as FG's up-kick lifts BG
 XCBG BG QG sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5  ; 85 fF: lifts BG (MGG's gate, about 25 fF) about 1.1 V during the packet; bottom plate on QG
@@ -96,7 +37,7 @@ XMCS CD NVB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16
 XMR1 VDD6 VDD3 RN RN sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=2.32 ps=22.9  ; replica of the cascodes (same L, drain on VDD6 as MGG's); wide, so it runs near their cut-off density; own p-well at RN
 XMR2 RREF RREF RN RN sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=2.32 ps=22.9  ; replica of the clamps, as wide: RREF = RN - |Vtp|; n-well at RN; its gate (about 90 fF) holds RREF too
 XMR3 RREF RREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; replica current: one long diode, 0.8 to 2 uA over corners (about 20 nA/um in MR1, MR2); on with VDD3, whatever VDD18. One device, not a stack: a node between two long devices floats while they are off and rose above 7 V in the rail ramps
-* ---- while VDD18 is absent: FG and FZ held at VDD3 (NVB = 0), above the cascodes' cut-off ----
+* while VDD18 is absent: FG and FZ held at VDD3 (NVB = 0), above the cascodes' cut-off
 * So neither G nor Z feeds FG or FZ as VDD3 ramps, and Z is left alone while VDD6 sits below VDD3.
 XMV1 NVB DN VDD3 VDD3 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; NVB = not DN; weak, since DN is only VDD3 - |Vtp| when high
 XMV2 NVB DN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; NVB = 0 while VDD18 is absent
@@ -104,7 +45,7 @@ XMSWG FG NVB VDD3 VDD3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd
 XMSWZ FZ NVB VDD3 VDD3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; as MSWG, for FZ
 XMGF VDD3 VDD3 G VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; floor on G near VDD3 - Vtn, for MU's oxide as Z's fall drags G down (1.4 V at ss_cold with 10 um)
 XCR RREF VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6  ; 70 fF holds RREF against the clamps' gate coupling; bottom plate on VSS
-* ---- level stacks (no edge needed): G down while A = 1, Z down while A = 0 or VDD18 is absent ----
+* level stacks (no edge needed): G down while A = 1, Z down while A = 0 or VDD18 is absent
 XMN1 N1 A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; small: beats only MGW (0.42/4) and leakage, sets G low with no edge
 XMC1 W1 VDD3 N1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; NMOS cascode: N1 below VDD3 - Vtn
 XMQ1 G VDD3 W1 G sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; PMOS cascode: stops near VDD3 + |Vtp|, so no current at rest; n-well at G
@@ -112,17 +53,17 @@ XMN2 N2 AB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 XMN3 N2 DN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; forces Z down (Y = VDD6) while VDD18 is absent
 XMC2 W2 VDD3 N2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as MC1
 XMQ2 Z VDD3 W2 Z sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as MQ1; n-well at Z
-* ---- G: MU's gate ----
+* G: MU's gate
 XMGRC KG YD VDD6 VDD6 sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; G's return path: conducts from the set state until YD rises, after Z fell
 XMGR G ZF KG VDD6 sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; lifts G by 3 V within about 0.2 ns of Z falling, before ZD falls; gate on ZF, not Z, so G's packet does not couple into Z
 XMGW G ZF VDD6 VDD6 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; keeper of G high while Z is low; weak, since it takes charge from G's packet
-* ---- Z: lifted by MU, lowered by the packet; weak latch feedback from Y ----
+* Z: lifted by MU, lowered by the packet; weak latch feedback from Y
 XMUC KU ZD VDD6 VDD6 sky130_fd_pr__pfet_g5v0d10v5 w=26 l=0.5 ad=7.54 as=7.54 pd=52.58 ps=52.58  ; cut-off: conducts while Z is low, off once Z is high; wider than MU, so it costs little drop
 XMU Z G KU VDD6 sky130_fd_pr__pfet_g5v0d10v5 w=22 l=0.5 ad=6.38 as=6.38 pd=44.58 ps=44.58  ; lifts Z (about 100 fF) 1.65 V in about 0.1 ns with G 3.5 V down
 XMZF Z BZ VDD3 VDD3 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; p-well at VDD3; on only while BZ is boosted: takes Z to VDD3 from either side, so FZ's packet cannot take Z below VDD3
 XMZP Z Y VDD6 VDD6 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; holds Z high; weaker than MQ2's stack, so A = 0 alone resets the latch
 XMZN Z Y VDD3 VDD3 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; p-well at VDD3; finishes Z at VDD3 after the packet and holds it; MU (22 um) beats it; limits Z's dip below VDD3 as G's packet couples in
-* ---- delayed copies of Z ----
+* delayed copies of Z
 XMF1 ZF1 Z VDD6 VDD6 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; ZF = Z through two small inverters: drives MGR and MGW
 XMF2 ZF1 Z VDD3 VDD3 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; p-well at VDD3
 XMF3 ZF ZF1 VDD6 VDD6 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; holds ZF against G's coupling through MGR
@@ -133,13 +74,13 @@ XMSD1 ZD ZB VDD6 VDD6 sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=
 XMSD2 ZD ZB VDD3 VDD3 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; p-well at VDD3; slow: turns MUC back on only after G is back at VDD6
 XMSD3 YD ZD VDD6 VDD6 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; YD = not ZD, drives MGRC
 XMSD4 YD ZD VDD3 VDD3 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; p-well at VDD3
-* ---- output ----
+* output
 XMO1 Y Z VDD6 VDD6 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; 60 fF up by 1.65 V in about 80 ps with Z 3 V down
 XMO2 Y Z VDD3 VDD3 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; p-well at VDD3; 60 fF down to VDD3 in about 70 ps, holds RSTG at VDD3 with no load current
-* ---- VDD18-absent detector: DN = VDD3 with VDD18 at 0, VSS with VDD18 present ----
+* VDD18-absent detector: DN = VDD3 with VDD18 at 0, VSS with VDD18 present
 XMD3 DN VDD18 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; holds DN at VSS while VDD18 is up; beats MD4
 XMD4 DN VDD18 VDD3 VDD3 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; raises DN while VDD18 is absent, from VDD3 = |Vtp| on; gate on VDD18, so that with VDD18 up it is nearly off (under 0.3 uA into MD3)
-* ---- well diodes (areas from the drawn wells) ----
+* well diodes (areas from the drawn wells)
 * VDD3 p-well around eight NMOS (28 um of width, one row) and its tap: about 120 um2 of junction; RN's
 * p-well (MR1, 8 fingers of 10 um): about 70 um2; the deep n-well 1.5 um beyond both, under the
 * n-well ring at VDD6: about 290 um2. The kit's models of these junctions (model__parasitic__diode_pw2dn,

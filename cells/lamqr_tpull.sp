@@ -1,7 +1,4 @@
-* lamqr_tpull: the production-test pull. With the anode below breakdown, TP3 = VDD3 draws about the
-* current of an avalanche from CAT: CAT --[res_high_po ~ R_D]-- TR --[MC cascode, gate VDD3]-- TS
-* --[MS switch, gate TP3]-- VSS. The resistor sits on CAT: poly over field oxide adds less to CAT
-* than a drain junction would (row: <= 5 fF on CAT).
+* lamqr_tpull
 .subckt lamqr_tpull CAT TP3 VDD3 VSS
 * res_high_po 1.41 x 32 um: ~7.7 kOhm at tt (about 240 Ohm/sq), so that ~0.8 mA flows from CAT at
 * rest (6.6 V less ~0.4 V across the two switches). 1.41 um wide: a pull lasts ~1 ns, so 0.55 mA/um

@@ -18,7 +18,7 @@ proc riser {x y1 y2 {net ""}} {
     via1 $x $y2
 }
 
-# ---- rows, top to bottom: each between its gate channel and its strip channel ----
+# rows, top to bottom: each between its gate channel and its strip channel
 # a channel is a list of lanes; nets in one lane share its height, apart in x
 # R1: stage-2 PMOS and output inverters; R2: their NMOS, then the stage-2 pair, cascodes and tail.
 # R1 and R2 face one channel; stage 2 sits in one column so DA, DB, D8, KX, Y stay local
@@ -232,7 +232,7 @@ proc ring {dev {off 0}} {
     return [expr {[dict get $devs $dev ringx] + $off}]
 }
 
-# ---- resistors and capacitors above the rows ----
+# resistors and capacitors above the rows
 # loads side by side, same orientation: VDD3 at the top, OP and ON at the bottom
 lassign [dict get $sizes XR1] rw rl
 set rcell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
@@ -307,7 +307,7 @@ set x [mim XCNB NB VSS [expr {$xb + 2.5}]]
 mim XCNK NB ENB $x
 mim XCED ENBD VSS [ring XEDP -1.0]
 
-# ---- met3 drops: one for each net over all its channels, at a hand-picked place ----
+# met3 drops: one for each net over all its channels, at a hand-picked place
 set drop [dict create \
     INP  [ring XM1A -0.45] \
     INN  [ring XDA2 -0.45] \

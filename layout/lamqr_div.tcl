@@ -13,7 +13,7 @@ proc riser {x y1 y2} {
     via1 $x $y2
 }
 
-# ---- capacitors: 5 x 5 unit array, the inner 3 x 3 active ----
+# capacitors: 5 x 5 unit array, the inner 3 x 3 active
 # C2 on two opposite corners of the centre block, C1 on its other six, a dummy at the centre:
 # both centroids at the centre
 set px 5.4
@@ -74,7 +74,7 @@ for {set r 1} {$r <= 3} {incr r} {
 rect metal5 -5.6 -4.3 -4.0 [expr {3 * $py + 0.8}]
 via4 -4.8 -3.5
 
-# ---- transistors ----
+# transistors
 # P row: gate contacts up to channel T, strips down to channel M_P
 set ytrack [dict create]
 set tp 0.7

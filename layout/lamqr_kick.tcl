@@ -16,7 +16,7 @@ proc riser {x y1 y2} {
     via1 $x $y2
 }
 
-# ---- transistors: three stacks of P row and N row between channels ----
+# transistors: three stacks of P row and N row between channels
 # stack 1, the kick gate and driver: gates face the middle channel, drains the outer ones; the
 # driver turned over, so KO lies in the middle channel beside Cc and nK on the outer ones
 # stack 2: the QG clamp, tie and hold under Cc; stack 3: the VPB replica and follower
@@ -252,7 +252,7 @@ dict for {name d} $devs {
     reach $sch,$body $rx
 }
 
-# ---- capacitors ----
+# capacitors
 # Cc beside the driver, centred on KO's track; nothing else on met3 or met4 near it
 set yko [dict get $ytrack 1M,KO]
 set ccy $yko

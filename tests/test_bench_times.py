@@ -1,5 +1,3 @@
-"""Short tests of tools/bench_times.py: a known answer from set file times, and folders that must fail."""
-
 import os
 import sys
 import tempfile

@@ -1,5 +1,3 @@
-"""The committed photon trains in tests/cases/ are what their generator writes now."""
-
 import os
 import subprocess
 import sys

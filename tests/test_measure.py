@@ -1,6 +1,3 @@
-"""Short tests of the bench measurements (benches/measure.py): known answers on synthetic
-waveforms, worst picks in both orders, and inputs that must fail."""
-
 import os
 import sys
 import tempfile

@@ -1,6 +1,3 @@
-"""Short tests of tools/oxide_lines.py, which writes the gate-oxide lets of the level-shifter
-benches: a known answer on lamqr_lsd, and inputs that must fail."""
-
 import os
 import sys
 import unittest

@@ -1,6 +1,3 @@
-"""Short tests of the stress bench's measurement (benches/stress.py): the device search through the
-hierarchy, the worst oxide pick in both orders, and logs that must fail."""
-
 import os
 import sys
 import unittest

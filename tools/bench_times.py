@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Prints each bench's time in a signoff run, from its run folders: a run's time is the time between
-its command file being written (LOG.cmd, at the start) and its log's last write (at the end); a
-deck's post script adds its own. Usage: bench_times.py BUILD_SIGNOFF_FOLDER
-Each configuration's spec/BENCH/RUN/ folders are read; none found is an error."""
+# usage: bench_times.py BUILD_SIGNOFF_FOLDER
 
 import os
 import sys

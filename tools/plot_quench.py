@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Plots CAT, QG and PULSE from the quench bench's waveform (the wrdata file it writes).
-Usage: plot_quench.py QUENCH_TXT OUT_PNG"""
+# usage: plot_quench.py QUENCH_TXT OUT_PNG
 
 import sys
 

@@ -1,21 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the photon trains of the pixel benches, as SPICE fragments that drive the SPAD model's
-photon trigger PH:
-
-  tests/cases/burst_photons.sp  burst bench: twelve photons from a fixed seed. Eight lie far apart
-      (20 to 30 ns between them, so each finds the pixel at rest); two fall inside the hold of an
-      earlier event (1.5 to 4.5 ns after its photon: the SPAD sits at breakdown, nothing is
-      counted); two fall during a recharge (0.05 to 0.35 ns after CAT starts to rise: each is
-      quenched and counted once).
-  tests/cases/sweep_photons.sp  sweep bench: nine pairs 25 ns apart; the second photon of pair k
-      comes a set offset after CAT starts to rise again after the first (0 to 2 ns: through the
-      recharge, the wait for the restore, and the rearm), so each pair counts twice.
-
-A photon tied to a recharge is timed from the run itself: once CAT rises through 10 % of VDD6 in
-a window after its event, a 1 V/ns ramp starts, and the photon fires while the ramp passes
-offset to offset + 0.1 V.
-Run: python3 tests/cases/photons_gen.py   (writes both files next to this one)
-"""
+# usage: python3 tests/cases/photons_gen.py; writes burst_photons.sp and sweep_photons.sp beside it
 
 import os
 import random
