@@ -1,15 +1,10 @@
-# LAMQR: build, the main job and the tests.
-#   make quench   the main job: the quench bench at typical, and its plot (build/quench_tt.png)
-#   make crossings  the blocks' benches at the crossings beyond the locked corners (not CI)
-#   make test     everything CI runs: the project's own tests, then `signoff run` on each
-#                 configuration in signoff/, the open items (signoff/pending) and each bench's time
 SHELL := /bin/bash
 PYTHON ?= python3
 BUILD := build
 VENV := $(BUILD)/venv
 CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq layout quench test unit signoff venv clean oxide-lines crossings
+.PHONY: all seq flow layout quench test unit signoff venv clean oxide-lines crossings count-rate quench-slow datasheet
 all: seq layout
 
 # The drawn cells: one Magic script each in layout/, writing build/layout/CELL.gds.
@@ -26,6 +21,11 @@ seq: $(BUILD)/seq.vvp
 $(BUILD)/seq.vvp: rtl/lamqr_seq.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ $<
+
+# The sequencer through the stock OpenROAD flow and timed at its slow and fast corners, into
+# build/seq_flow (the seq_flow bench runs the same script in its own folder).
+flow:
+	SIGNOFF_DIR= tclsh flow/seq_flow.tcl
 
 # Python with matplotlib, for the plots only (the measurements need the standard library alone).
 venv: $(VENV)/.done
@@ -70,6 +70,33 @@ CROSSINGS := ss_cold_rclow,ff_hot_low,rails_apart,sf,fs
 CROSSING_BENCHES := cmp stability shift dt ctl div_restore kick_edge sw_paths quench idle
 crossings: seq layout
 	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings
+
+# Poisson count-rate curves from the timed model, its times from the model bench at every corner;
+# the curves are drawn at tt and at the corners of the longest and shortest cycle.
+# signoff sim exits non-zero when a row misses (periodic_rate is a stretch row): the curves need
+# only each corner's printed times, which count_rate.tcl checks.
+RATE_CORNERS := tt,ss_hot,ss_cold,ff_hot,ff_cold
+count-rate: seq layout venv
+	signoff sim signoff/lamqr.toml model --corner $(RATE_CORNERS) --samples 0 -j 3 --out $(BUILD)/count_rate || true
+	tclsh tools/count_rate.tcl $(BUILD)/count_rate doc/count_rate.csv
+	$(VENV)/bin/python tools/plot_count_rate.py doc/count_rate.csv doc/count_rate.png
+
+# The datasheet's plots and results table (not CI): the layouts, the quench at tt and at the slowest
+# corner, the count-rate curves and the dead time against IBDT (their own targets), and the table from
+# the last `make signoff` in build/signoff; RUN names that run in the table.
+RUN ?= make signoff
+LAYOUT_PNGS := $(patsubst layout/%.tcl,doc/layout_%.png,$(wildcard layout/lamqr_*.tcl))
+doc/layout_%.png: $(BUILD)/layout/%.gds tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py $< $@
+quench-slow: seq layout venv
+	signoff sim signoff/lamqr.toml quench --corner ss_hot --samples 0 --out $(BUILD)/quench_ss_hot || \
+	  { test -s $(BUILD)/quench_ss_hot/spec/quench/ss_hot/quench.txt && echo "make quench-slow: a row above is missed; plotting the run"; }
+	$(VENV)/bin/python tools/plot_quench.py $(BUILD)/quench_ss_hot/spec/quench/ss_hot/quench.txt doc/quench_ss_hot.png ss_hot
+datasheet: $(LAYOUT_PNGS) quench quench-slow
+	cp $(BUILD)/quench_tt.png doc/quench_tt.png
+	tclsh tools/results_table.tcl doc/datasheet.md $(BUILD)/signoff/lamqr "$(RUN)" \
+	  $(BUILD)/signoff/lamqr_cmp "$(RUN)" $(BUILD)/signoff/lamqr_div "$(RUN)" \
+	  $(BUILD)/signoff/lamqr_kick "$(RUN)" $(BUILD)/signoff/lamqr_sw "$(RUN)"
 
 # The gate-oxide sections of the level-shifter benches, rewritten from the cells (after a cell changes).
 oxide-lines:

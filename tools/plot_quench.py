@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# usage: plot_quench.py QUENCH_TXT OUT_PNG
+# usage: plot_quench.py QUENCH_TXT OUT_PNG [CORNER]
 
 import sys
 
@@ -12,7 +12,7 @@ sys.path.insert(0, __file__.rsplit("/", 2)[0] + "/benches")
 import measure  # noqa: E402
 
 
-def main(source, target):
+def main(source, target, corner="tt"):
     wave = measure.load(source)
     time = [t * 1e9 for t in wave["time"]]
     first = measure.photons(wave)[0] * 1e9
@@ -23,10 +23,10 @@ def main(source, target):
         axis.set_ylabel(label)
         axis.grid(True, lw=0.3)
     axes[-1].set_xlabel("time (ns)")
-    axes[0].set_title("LAMQR quench bench, tt (drawn core extracted): photon 1 at rest, photon 2 0.5 ns after rearm", fontsize=9)
+    axes[0].set_title(f"LAMQR quench bench, {corner} (drawn core extracted): photon 1 at rest, photon 2 0.5 ns after rearm", fontsize=9)
     fig.tight_layout()
     fig.savefig(target, dpi=80)
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    main(*sys.argv[1:4])

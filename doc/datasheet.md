@@ -1,90 +1,158 @@
-# LAMQR datasheet (preliminary)
+# LAMQR active quench and reset front end
 
-Active quench and reset front end for one thick-epitaxy SPAD, SKY130 (g5v0d10v5, 01v8, MIM and
-poly resistor devices of the sky130A kit). The comparator, the divider, the kick driver and the
-switches are drawn; every pixel figure here simulates their **extracted** netlists (capacitance
-only) with the other cells on their schematics and the behavioural SPAD model of the benches.
+LAMQR is the front end of one thick-epitaxy SPAD on a near-infrared photon-counting chip, in SKY130
+(sky130A). The SPAD's cathode CAT rests at the 6.6 V rail, which with the anode at -26.2 V is 6.6 V
+of excess bias. When an avalanche starts, LAMQR pulls CAT to VSS, where the SPAD sits exactly at
+breakdown, holds it there for a dead time set by a bias current, recharges CAT to 6.6 V and rearms.
+Each avalanche gives one pulse on PULSE. Afterpulsing follows the avalanche charge, so the quench is
+made fast.
 
-## What it does
-CAT, the SPAD's cathode, rests at VDD6 (6.6 V), which with the anode at -26.2 V gives 6.6 V of
-excess bias. An avalanche pulls CAT down; a capacitive divider (about 1/3) brings the step to a
-comparator against VREF, whose second-stage node KX kicks the gate QG of a wide quench NMOS from
-its prebias VPB (just below threshold) through a MIM capacitor. CAT falls to VSS, a small hold NMOS keeps it there
-for the dead time (set by IBDT), a cascoded PMOS recharges CAT to VDD6, the divider is restored to
-VRST, and the pixel rearms. SENSE is released while the reset PMOS still holds CAT at VDD6, and a
-weak keeper near weak inversion (8 uA) holds CAT within about 20 mV of VDD6 afterwards, so the
-threshold at CAT stays at 200 mV through every rearm. PULSE is high from detection to rearm: one
-pulse per avalanche.
+The quench switch is a wide g5v0d10v5 NMOS under a 3.3 V cascode. Its gate QG rests at a prebias VPB
+just below threshold, taken from a replica of the switch, and a MIM capacitor kicks it on when the
+comparator fires. A small hold NMOS then keeps CAT down, so the wide switch conducts only briefly. The
+reset PMOS sits under a 3.3 V cascode too, and no gate oxide sees more than 5.5 V.
+
+## Block diagram
+
+```
+  SPAD - CAT --> lamqr_div --SENSE--> lamqr_cmp --KX--> lamqr_kick --QG,QX--> lamqr_sw --> CAT to VSS
+                 C1/C2, 1/3            VREF, IBC   |     Cc kick, VPB,          quench NMOS + cascode
+                 restored to VRST                  |     hold NMOS, QG clamp    reset PMOS + cascode <- RSTG
+                                                  OUT                          keeper
+                                                   +--> lamqr_lsd --DET--> lamqr_ctl --> PULSE
+                                                          EN, TPULL -->    1.8 V logic
+                                           IBDT --> lamqr_dt <--GO--------+
+                                                      +--DTO------------->|
+        lamqr_lsu3, lamqr_lsu3h (1.8 V to 3.3 V): ARM3 HOLD3 RSTR3 TP3 EN3 <-+
+        lamqr_lsu6 (1.8 V to the VDD3-VDD6 domain): RSTG <-- RST ------------+
+        lamqr_tpull: TP3 pulls CAT through a res_high_po (production test)
+```
+
+| block | function |
+|---|---|
+| lamqr_div | MIM divider of about one third from CAT to SENSE, restored to VRST during each rearm |
+| lamqr_cmp | two-stage NMOS-input comparator, common-centroid input pair, SENSE against VREF |
+| lamqr_kick | kick driver, VPB prebias follower, QG clamp and hold NMOS |
+| lamqr_sw | cascoded quench NMOS and reset PMOS, keeper, reset turn-off compensation |
+| lamqr_dt | dead-time delay: IBDT mirror, current-starved ramp on a MIM, CMOS Schmitt trigger |
+| lamqr_ctl | the sequence on 1.8 V transistors: event latch, test latch, hold, restore and reset |
+| lamqr_lsu3, lamqr_lsu3h, lamqr_lsu6, lamqr_lsd | level shifters between 1.8 V, 3.3 V and the VDD3-VDD6 domain |
+| lamqr_tpull | production-test pull on CAT |
+
+The block circuits are described in the block circuits page, the ports and the timing contract
+between blocks in the block interfaces page.
 
 ## Pins
-| pin | kind | typical | meaning |
-|---|---|---|---|
-| CAT | analog io, 0 to 6.6 V | | SPAD cathode and pad |
-| VREF | analog in, 3.3 V domain | 2.433 V | comparator reference |
-| VRST | analog in, 3.3 V domain | 2.500 V | SENSE restore level; threshold at CAT about 3 (VRST - VREF) = 200 mV |
-| IBC | current into the pin | 20 uA | master bias: comparator, VPB, keeper |
-| IBDT | current into the pin | 1 to 10 uA | dead-time bias; 10 uA is the shortest dead time |
-| EN | 1.8 V logic in | | 0: CAT at VSS, SENSE restored, comparator and keeper off, no counts |
-| TPULL | 1.8 V logic in | | each rising edge while armed fires one test pull of CAT |
-| PULSE | 1.8 V logic out | | one pulse per quench, high from detection to rearm |
-| VDD6, VDD3, VDD18, VSS | supplies | 6.6, 3.3, 1.8, 0 V | |
 
-## Operating conditions
-- Rails 6.6 V, 3.3 V and 1.8 V, each within 5 %; -40 to 85 C.
-- Rail order, at all times including every ramp: **VDD3 >= VDD6 - 5.0 V** and **VDD6 >= VDD3 - 0.3 V**
-  (the second keeps the isolated p-well of lamqr_lsu6, at VDD3, from forward-biasing into its deep
-  n-well at VDD6). VDD18 may come and go at any time; while it is absent the pixel is disabled
-  (reset off, keeper and comparator off).
-- SPAD: breakdown 26.2 V, about 7 fF, with 80 fF of pad; CAT's total load about 192 fF.
+| pin | direction | domain | range | load or drive |
+|---|---|---|---|---|
+| CAT | analog io | 0 to VDD6 | 0 to 6.93 V | SPAD cathode and pad; about 105 fF of the pixel's own beside the SPAD's 7 fF and the 80 fF pad |
+| VREF | analog in | VDD3 | 2.433 V | four 8/0.75 um thick gates with kick-back during events; drive through at most 1 kOhm with 1 pF at the pin |
+| VRST | analog in | VDD3 | 2.500 V | sinks about 0.4 pC at each recharge; drive through at most 100 Ohm with 2 pF at the pin |
+| IBC | current in | VDD3 | 20 uA | diode-connected 4/1 thick NMOS behind 1.3 kOhm (about 1.1 V) |
+| IBDT | current in | VDD18 | 1 to 10 uA | diode-connected 2/2 NMOS; 10 uA gives the shortest dead time |
+| EN | logic in | VDD18 | 0 or VDD18 | one inverter, nfet 1.26/0.15 and pfet 2.52/0.15 |
+| TPULL | logic in | VDD18 | 0 or VDD18 | one inverter, nfet 0.42/0.15 and pfet 0.84/0.15 |
+| PULSE | logic out | VDD18 | 0 or VDD18 | drives 50 fF |
+| VDD6 | supply | | 6.27 to 6.93 V | reset PMOS, keeper, VDD3-VDD6 shifter |
+| VDD3 | supply | | 3.135 to 3.465 V | comparator, divider restore, kick, VPB, cascode gates, bias |
+| VDD18 | supply | | 1.71 to 1.89 V | control logic, dead-time delay, down-shifter output |
+| VSS | supply | | 0 V | substrate |
+
+The detection threshold at CAT is about 3 (VRST - VREF), 200 mV with the typical pin levels.
+
+## Rails and ordering
+
+Each rail may lie within 5 % of its nominal value, from -40 to 85 C. At all times, ramps included,
+VDD3 must stay at or above VDD6 - 5.0 V, so that no cascode or reset-PMOS gate sees more than 5.5 V,
+and VDD6 must stay at or above VDD3 - 0.3 V, so that the isolated p-well of lamqr_lsu6 (at VDD3) does
+not forward-bias into its deep n-well (at VDD6). VDD18 may come and go at any time. While it is absent
+the pixel sits in its disabled state. The stress bench ramps the rails in both allowed orders with
+VDD18 first and last. The largest rail current while the rails move is the rail_crowbar row of the
+results table.
+
+## Operating modes
+
+Enabled (EN = 1). The pixel is armed: CAT at VDD6 on the keeper, SENSE floating at VRST, QG at VPB.
+An avalanche that pulls CAT 200 mV below rest is detected. PULSE rises, the switch pulls CAT to VSS
+and the hold keeps it there for the dead time, during which photons are lost because the SPAD sits at
+breakdown. The reset PMOS then recharges CAT with SENSE still held at VRST, SENSE is released, the
+reset ends and the event latch clears. PULSE falls at rearm. A photon that arrives during the recharge
+is seen once the reset ends, and is quenched and counted once.
+
+Disabled (EN = 0, or VDD18 absent). CAT is held at VSS, SENSE is restored, the comparator and the
+keeper are off, and PULSE is 0. The disabled power is the disabled_power row. A rising EN runs the
+recharge and the rearm with PULSE and the kick masked, so enabling never counts.
+
+Production test. With the anode held below breakdown (-18 V in the benches), each rising edge of
+TPULL while the pixel is armed fires one pull of CAT: a res_high_po of about R_D and a cascoded switch
+draw about 0.8 mA from CAT, as an avalanche would. The production-test sequencer (rtl/lamqr_seq.sv)
+fires 16 pulls on a rising edge of TEST. It counts PULSE's rising edges in PULSE's own domain with a
+Gray counter, reads the count through a two-flop synchroniser, and waits for each rearm (the count
+moved and PULSE low, plus two clock cycles) before the next pull. A pull with no count within 128
+clock cycles ends the burst, and so does a PULSE still high 128 cycles after the last pull (IBDT
+open). The count and a pass flag (count 16 and no time-out) are then latched with DONE. A TEST held
+high through a reset of the sequencer starts a burst when the reset is released.
+
+| sequencer port | direction | meaning |
+|---|---|---|
+| clk | in | clock, 200 MHz in the benches |
+| rst_n | in | asynchronous reset, active low |
+| test | in | asynchronous; its rising edge starts a burst |
+| pulse | in | the pixel's PULSE |
+| tpull | out | to the pixel's TPULL, through a buffer |
+| pass | out | count = 16 and no time-out |
+| done | out | count and pass are valid |
+| count[4:0] | out | PULSE rising edges in the last burst |
 
 ## Characteristics
-All rows: the CI run of commit 463a1b7 (`make test`, `signoff run signoff/lamqr.toml`), drawn
-cells extracted, SPAD model; corners tt (27 C, nominal rails), ss and ff at 85 C and -40 C with the
-rails at their slow or fast 5 % edge. "Worst" is the worst of the five unless the row names its
-corner.
 
-| parameter | condition | min | typ (tt) | max / worst | bench |
-|---|---|---|---|---|---|
-| fall time, CAT 90 % to 10 % | worse of two events | 745 (ff_cold) | 854 ps | 1000 (ss_hot), over the 800 ps row | quench |
-| reaction time, CAT 200 mV below rest to QG half swing | | 876 (ff_cold) | 954 ps | 1061 (ss_hot) | quench |
-| recharge time, CAT 10 % to 90 % | | 317 (ff_cold) | 433 ps | 571 (ss_hot) | quench |
-| dead time | IBDT = 10 uA | 6.05 (ff_cold) | 6.58 ns | 7.08 (ss_hot) | quench |
-| detection threshold sigma, referred to CAT, untrimmed | 30 seeded mismatch samples | | 12.5 mV | | threshold |
-| SENSE - VRST 5 ns after arming | threshold after rearm | -1.34 (ss_hot) | 2.93 mV | 8.19 (ff_hot) | idle |
-| SENSE and QG drift after 1 ms armed | anode below breakdown | | 0.73 mV, -0.0021 mV | 1.63 (ff_cold) | idle |
-| power, all three rails | 40 Mcounts/s periodic | | 2.90 mW (VDD6 1.25, VDD3 1.48, VDD18 0.17) | | power |
-| power, EN low | | | 34.7 uW | | stress |
-| bias inputs | | | IBC 20 uA, IBDT 10 uA | | |
-| VPB follower phase margin | loop broken at VPB, pixel load | 85.2 (ff_cold) | 85.6 deg | | stability |
-| QG offset from VPB at rearm | worse of two events | | 0.33 mV | 11.6 (ss_hot) | quench |
-| largest rail current during the allowed ramps | | | 0.57 mA | 0.89 (ss_cold) | stress |
-| thick-gate oxide, any device, any time | ramps, events, test pull, EN toggles | | 5.03 V | 5.23 (ff_cold), limit 5.5 V | stress |
-| 1.8 V gate oxide | as above | | 2.08 V | 2.16 (ff_cold): over the 1.98 V aim, open | stress |
-| production test count | IBDT = 10 uA, every corner; IBDT = 1 uA at tt | 16 | 16 | 16 | prodtest, prodtest1 |
+The table is generated by tools/results_table.tcl (`make datasheet`) from the `signoff run` folders
+of the run named in its last column. "Extracted core" means that the drawn cells (lamqr_cmp, lamqr_div,
+lamqr_kick and lamqr_sw) were simulated from their extracted netlists (capacitance only) and the other
+cells from their schematics; "extracted" rows judge one drawn cell alone. "Model" rows come from the
+timed SystemVerilog model with its times from block benches at the same corner, and "logic" rows from
+the sequencer's Icarus bench and its run through the stock OpenROAD flow. The corners are tt (27 C,
+nominal rails) and ss and ff at 85 C and -40 C with each rail at its slow or fast 5 % edge. A row
+with a value at tt only is judged at tt, and a row of samples gives the range over its fixed-seed
+mismatch samples. Open rows stand in signoff/pending with their reasons.
 
-## Production test
-With the anode held below breakdown (-18 V in the bench), a rising edge of TEST lets the sequencer
-(rtl/lamqr_seq.sv) fire 16 pulls on CAT through TPULL (a res_high_po and a cascoded g5v0d10v5 switch
-pull about 0.8 mA from CAT). It counts PULSE's rising edges in PULSE's own domain, waits for each
-rearm (the count moved and PULSE low, synchronised, plus two clock cycles) before the next pull,
-fails on a 128-cycle time-out, and latches the count and a pass flag. A good pixel counts 16 at any
-IBDT setting.
+<!-- results table: generated by tools/results_table.tcl (make datasheet) -->
+<!-- end of the results table -->
 
-## Limits of this revision
-Open items stand in `signoff/pending`: the timed model, the logic's own bench and flow, the fall
-time on the extracted core (the drawn comparator's stage 2 is about 250 ps slower than its
-schematic), the comparator's block budget and recovery, and the 1.8 V oxide row.
+## Quench and recharge
 
 ![quench at tt](quench_tt.png)
 
-The plot is the quench bench at tt, made by `make quench` (tools/plot_quench.py) and copied here.
+![quench at ss_hot](quench_ss_hot.png)
+
+The quench bench at tt and at ss_hot, the slowest corner (`make quench` and `make quench-slow`,
+plotted by tools/plot_quench.py), on the extracted core. Photon 1 arrives at rest, photon 2 0.5 ns
+after PULSE falls.
+
+## Count rate
+
+![count rate](count_rate.png)
+
+Counted rate against the rate of Poisson photons, from the timed model with the times of its block
+benches at tt and at the corners of the longest and shortest cycle, against an ideal non-paralysable
+counter with the model's photon-to-recharge time (`make count-rate`, doc/count_rate.csv, generated by
+tools/count_rate.tcl).
+
+## Dead time against IBDT
+
+![dead time against IBDT](dead_time.png)
+
+The pixel's dead time (crossing to the start of recharge) against the current into IBDT (`make
+dead-time`, doc/dead_time.csv).
 
 ## Layout
+
 Each drawn cell is built by one Magic script in `layout/` (`make layout`). The comparator's input
-pair is a common-centroid cross (ABBA over BAAB) with dummies and matched load resistors; the
+pair is a common-centroid cross (ABBA over BAAB) with dummies and matched load resistors. The
 divider's unit MIMs sit in a 5 x 5 array whose inner 3 x 3 holds C1 and C2 about a common centre
-inside a ring of dummies; the switches are multi-finger devices in guard rings, the PMOS in a VDD6
-n-well.
+inside a ring of dummies. The switches are multi-finger devices in guard rings, the PMOS in a VDD6
+n-well. The pictures are generated by tools/layout_png.py.
 
 ![lamqr_cmp](layout_lamqr_cmp.png) ![lamqr_div](layout_lamqr_div.png)
 ![lamqr_kick](layout_lamqr_kick.png) ![lamqr_sw](layout_lamqr_sw.png)
