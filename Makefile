@@ -4,14 +4,14 @@ BUILD := build
 VENV := $(BUILD)/venv
 CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq flow layout quench test unit signoff venv clean oxide-lines crossings count-rate quench-slow datasheet
+.PHONY: all seq flow layout quench test unit signoff venv clean oxide-lines crossings count-rate dead-time quench-slow datasheet
 all: seq layout
 
 # The drawn cells: one Magic script each in layout/, writing build/layout/CELL.gds.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/lamqr_*.tcl))
 layout: $(LAYOUTS)
-$(BUILD)/layout/%.gds: layout/%.tcl layout/primitives.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/primitives.tcl cells/%.sp
 	mkdir -p $(BUILD)/layout
 	cd $(BUILD)/layout && $(MAGIC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
 	test -s $@
@@ -77,9 +77,18 @@ crossings: seq layout
 # only each corner's printed times, which count_rate.tcl checks.
 RATE_CORNERS := tt,ss_hot,ss_cold,ff_hot,ff_cold
 count-rate: seq layout venv
-	signoff sim signoff/lamqr.toml model --corner $(RATE_CORNERS) --samples 0 -j 3 --out $(BUILD)/count_rate || true
+	signoff sim signoff/lamqr.toml model --corner $(RATE_CORNERS) --samples 0 -j 5 --out $(BUILD)/count_rate || true
 	tclsh tools/count_rate.tcl $(BUILD)/count_rate doc/count_rate.csv
 	$(VENV)/bin/python tools/plot_count_rate.py doc/count_rate.csv doc/count_rate.png
+
+# The pixel's dead time against IBDT from 1 to 10 uA (not CI), at tt and at the corners of the
+# longest and shortest dead time, into doc/dead_time.csv and its plot.
+DEAD_CORNERS := tt,ss_hot,ff_cold
+DEAD_IBDT := 1u,2u,3u,5u,7u,10u
+dead-time: layout venv
+	signoff sim signoff/lamqr.toml dead_time --corner $(DEAD_CORNERS) --samples 0 --at ibdt=$(DEAD_IBDT) -j 2 --out $(BUILD)/dead_time
+	tclsh tools/dead_time.tcl $(BUILD)/dead_time doc/dead_time.csv
+	$(VENV)/bin/python tools/plot_dead_time.py doc/dead_time.csv doc/dead_time.png
 
 # The datasheet's plots and results table (not CI): the layouts, the quench at tt and at the slowest
 # corner, the count-rate curves and the dead time against IBDT (their own targets), and the table from
@@ -94,9 +103,9 @@ quench-slow: seq layout venv
 	$(VENV)/bin/python tools/plot_quench.py $(BUILD)/quench_ss_hot/spec/quench/ss_hot/quench.txt doc/quench_ss_hot.png ss_hot
 datasheet: $(LAYOUT_PNGS) quench quench-slow
 	cp $(BUILD)/quench_tt.png doc/quench_tt.png
-	tclsh tools/results_table.tcl doc/datasheet.md $(BUILD)/signoff/lamqr "$(RUN)" \
-	  $(BUILD)/signoff/lamqr_cmp "$(RUN)" $(BUILD)/signoff/lamqr_div "$(RUN)" \
-	  $(BUILD)/signoff/lamqr_kick "$(RUN)" $(BUILD)/signoff/lamqr_sw "$(RUN)"
+	for doc in doc/datasheet.md README.md; do \
+	  tclsh tools/results_table.tcl $$doc $(foreach config,$(CONFIGS),$(BUILD)/signoff/$(basename $(notdir $(config))) "$(RUN)") || exit 1; \
+	done
 
 # The gate-oxide sections of the level-shifter benches, rewritten from the cells (after a cell changes).
 oxide-lines:

@@ -1,8 +1,4 @@
-lamqr_dt bench: dead-time delay at IBDT = 10 uA, 1 uA and open
-* Prints dt_ns (GO rise to DTO rise at VDD18/2), dt_reset_ps (GO fall to DTO fall),
-* dt_ua (average VDD18 current over one 25 ns cycle at 40 Mcps, GO high 6.5 ns as in the pixel),
-* dt1_ns (the delay at IBDT = 1 uA), dt0_dto_v (highest DTO with IBDT open, GO held high 100 ns)
-* and dt0_ua (VDD18 current then); dt_cd_reset_v is C_d's voltage when DTO falls (reset first).
+lamqr_dt bench: dead-time delay at IBDT = 10 uA, 1 uA and open, and the trip stage's thresholds
 .param ibdt=10u tgo=6.5n tper=25n
 
 Vdd vdd18 0 {vdd}
@@ -24,10 +20,22 @@ Cl dto 0 2f
 XLn 0 dto 0 0 sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 ad=2.44 as=2.44 pd=17.38 ps=17.38
 XLp vdd18 dto vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=6.7 l=0.15 ad=1.94 as=1.94 pd=13.98 ps=13.98
 
-.save v(go) v(dto) v(vdd18) i(Vdd) v(xdut.cd)
+* a second trip stage, biased from the DUT's IBDT diode with GO held high, on its own supply;
+* its input is a 10 mV/ns triangle behind 1 kOhm, down from 120 ns and up from 320 ns
+Vst vst 0 {vdd}
+Vsgo sgos 0 {vdd}
+Rsgo sgos sgo 1k
+Vtri tris 0 PWL(0 {vdd} 120n {vdd} 300n 0 320n 0 500n {vdd} 520n {vdd})
+Rtri tris tri 1k
+Xtrip tri tyb sgo ibdt vst 0 lamqr_dt_trip
+* its load: a copy of lamqr_dt's output inverter
+XTn tdto tyb 0 0 sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.61 pd=4.78 ps=4.78
+XTp tdto tyb vst vst sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+
+.save v(go) v(dto) v(vdd18) i(Vdd) v(xdut.cd) v(tri) v(tyb) v(ibdt)
 
 .control
-* --- IBDT = 10 uA, two 25 ns cycles; the second is measured ---
+* IBDT = 10 uA, two 25 ns cycles; the second is measured
 tran 5p 55n 0 10p
 meas tran vdd_v find v(vdd18) at=1n
 let hv = vdd_v/2
@@ -46,7 +54,7 @@ echo "dt_ua = $&dt_ua"
 let dt_cd_reset_v = cd_at_dto_f
 echo "dt_cd_reset_v = $&dt_cd_reset_v"
 
-* --- IBDT = 1 uA: GO held 80 ns ---
+* IBDT = 1 uA: GO held 80 ns
 alterparam ibdt=1u
 alterparam tgo=80n
 alterparam tper=200n
@@ -59,7 +67,7 @@ meas tran t1_dto_r when v(dto)=$&hv rise=1
 let dt1_ns = (t1_dto_r - t1_go_r)*1e9
 echo "dt1_ns = $&dt1_ns"
 
-* --- IBDT open: GO held 100 ns; DTO must stay low, VDD18 current only leakage ---
+* IBDT open: GO held 100 ns; DTO must stay low, VDD18 current only leakage
 alterparam ibdt=0
 alterparam tgo=100n
 reset
@@ -70,5 +78,23 @@ let dt0_dto_v = dto_max
 let dt0_ua = -i0_avg*1e6
 echo "dt0_dto_v = $&dt0_dto_v"
 echo "dt0_ua = $&dt0_ua"
+
+* trip stage at IBDT = 10 uA: the input at the output's edges on the triangle
+alterparam ibdt=10u
+reset
+tran 100p 520n 0 100p
+meas tran vdd_v find v(vdd18) at=1n
+let hv = vdd_v/2
+meas tran vth_low find v(tri) when v(tyb)=$&hv fall=1 from=120n
+meas tran vth_high find v(tri) when v(tyb)=$&hv rise=1 from=320n
+meas tran vgs find v(ibdt) at=110n
+let dt_vth_low_v = vth_low
+let dt_vth_high_v = vth_high
+let dt_hyst_mv = (vth_high - vth_low)*1e3
+let dt_vgs_v = vgs
+echo "dt_vth_low_v = $&dt_vth_low_v"
+echo "dt_vth_high_v = $&dt_vth_high_v"
+echo "dt_hyst_mv = $&dt_hyst_mv"
+echo "dt_vgs_v = $&dt_vgs_v"
 .endc
 .end

@@ -102,8 +102,11 @@ set rows {
 set flip {XIBP XIAN XMC1 XMC2 XME2 XMT2 XMB0}
 # R1's strips land in R2's channel
 set alias {R1b R2a}
-# KX from XIAP's gate: a short stub over the device, no gate channel
-set stub {XIAP R1s}
+# KX from XIAP's gate: a short stub over the device, no gate channel; the stage-2 mirrors'
+# gates on short bars of their own, so DA and DB need no gate channel or drop
+set stub {XIAP R1s XM5 R1m XMDA R1m XM7 R1n XMDB R1n}
+# diode drains tied to their own gate straps, so DA, DB and D8 need no drop
+set diode {XMDA DA XMDB DB XM8 D8}
 # Y, D8 and INV A's VSS under the short stage-2 NMOS, above R2's gate channel
 set sub {XIBN g XIAN s XM6 g XM8 g}
 # gate risers off centre, towards their net's other end
@@ -173,7 +176,11 @@ dict for {r row} $rows {
         }
         if {[dict exists $stub $name]} {
             set gch [dict get $stub $name]
-            dict set ytrack $gch,$gate [expr {[dict get $d gy] + ($up ? 0.6 : -0.6)}]
+            set ty [expr {[dict get $d gy] + ($up ? 0.6 : -0.6)}]
+            if {[dict exists $ytrack $gch,$gate]} {
+                set ty [expr {$up ? max($ty, [dict get $ytrack $gch,$gate]) : min($ty, [dict get $ytrack $gch,$gate])}]
+            }
+            dict set ytrack $gch,$gate $ty
             if {$gch ni $chans} { lappend chans $gch }
         }
         dict set d gch $gch
@@ -222,6 +229,22 @@ dict for {name d} $devs {
         riser $rx [expr {[dict get $d ringlo] + 0.4}] $ty $body
     }
     reach $sch,$body $rx
+}
+# diode jumpers
+dict for {name net} $diode {
+    set d [dict get $devs $name]
+    lassign [dict get $sizes $name] w l nf
+    set sx [lindex [dict get $d strips] [lsearch [dict get $d nets] $net]]
+    set cx [dict get $d cx]
+    set half [expr {(($nf - 1) * ($l + 0.29) + $l) / 2.0}]
+    set gy [dict get $d gy]
+    set up [expr {$gy > [dict get $d send]}]
+    set cy [expr {[dict get $d send] + ($up ? $w : -$w) / 2.0}]
+    set inner [expr {$gy + ($up ? -0.33 : 0.33)}]
+    set outer [expr {$gy + ($up ? 0.12 : -0.12)}]
+    rect metal1 [expr {min($sx - 0.115, $cx - $half)}] [expr {min($inner, $outer)}] \
+        [expr {max($sx + 0.115, $cx + $half)}] [expr {max($inner, $outer)}]
+    rect metal1 [expr {$sx - 0.115}] [expr {min($cy, $gy)}] [expr {$sx + 0.115}] [expr {max($cy, $gy)}]
 }
 proc at {dev {off 0}} {
     global devs
@@ -317,11 +340,8 @@ set drop [dict create \
     C1N  [ring XME2 -0.45] \
     OP   $rx1 \
     ON   $rx2 \
-    DA   [at XMDA 0.2] \
-    DB   [at XMDB 0.5] \
     KX   [at XIAP 0.55] \
     Y    [at XIAN -1.55] \
-    D8   [at XM8 -1.45] \
     OUT  [at XIBP -0.4] \
     ENB  [at XEIP 2.6] \
     ENBD [ring XEDP 0.45] \

@@ -234,3 +234,88 @@ runs on the schematic at the corner named.
     its avalanches now last past the release. At ss_hot and ss_cold the longer cycle still puts
     photon E inside the previous recharge (9 of 10); the pixel benches, whose SPAD avalanches until
     quenched, count every photon.
+
+## The timed model, the sequencer and its flow
+63. **A PULSE held high never ended the production test.** The sequencer's settle step restarted
+    its wait on every cycle with PULSE high, so a pixel with IBDT open (CAT held, PULSE high) gave no
+    DONE (found by a probe beside seq_sim: still in the settle step after 20 us). Fixed by bounding
+    the settle step at the time-out: DONE rises with pass low. seq_sim keeps the case (pulse held
+    high: count 0, pass 0, done 1); the RTL before the fix fails it.
+64. **Unknown outputs reported where there were none.** seq_sim's first run flagged unknown outputs
+    in every phase while each output was 0 or 1: Icarus 13 returns 1 from $isunknown on a
+    concatenation even when every bit is known. Each output is now tested on its own.
+65. **Setup missed at the slow corner after the settle fix.** Slow setup was -0.043 ns
+    (ss_100C_1v60, 5 % derate). The flow's default adder mapping put the kit's half-adder cells
+    (SUM about 0.59 ns at ss, against about 0.32 ns for xor2) on the path from the synchronised Gray
+    count through the count comparisons to cnt_last and pass. Fixed with an empty ADDER_MAP_FILE:
+    +0.260 ns.
+66. **The first flow run closed with almost no margin.** With a 0.1 ns setup margin and 30 %
+    utilisation the slow setup slack was +0.02 ns, and the resizer reported setup violations it
+    could not repair. Skipping the repair after global route gave -0.03 ns and TNS_END_PERCENT = 5
+    gave -0.08 ns. A 0.2 ns margin with every endpoint repaired after global route closes the path.
+67. **The flow's last-gasp pass cost time for nothing.** It spent 109 s in global route without a
+    gain; SKIP_LAST_GASP = 1 cuts global route to about 60 s. One whole run takes 2.5 minutes on one
+    core.
+
+## The drawn comparator, once more
+68. **GDS not rebuilt after a schematic change.** The layout scripts read their sizes from the
+    schematic, but the GDS rule depended only on the scripts, so a size change in cells/lamqr_cmp.sp
+    left the old layout in place and the first runs of item 69 simulated it. The rule now depends on
+    the cell's schematic too.
+69. **Stage 2 sized for the drawn wiring (a sixth attempt at fall_time).** A probe of the cmp bench
+    placed the drawn cell's extra delay in stage 1's RC (OP and ON carry 6 to 7 fF of wiring against
+    8.5 kOhm, about 70 ps at ss_hot) and in the diode turn-off path DB to D8 to M6 (about 100 ps).
+    A stage-2 tail of 90 uA with 1:1 mirrors, 6 kOhm stage-1 loads, or both, moved the kick gate's
+    output by -27, -44 and -55 ps at ss_hot (extracted), drew 415 to 445 uA at ff_hot against the
+    400 uA row, and moved the pixel's fall at ss_hot from 1000 to only 997 ps. A fixed sink from NB
+    in place of the D8 path tripped about 200 ps later on the schematic, as in item 52. With wiring
+    about equal to device capacitance on each node, sizing at a fixed current barely changes the
+    delay; none of these was kept. Left open: a stage-2 layout with much less wiring on DA, DB, D8,
+    OP and ON, or a stage 2 without the double turn-off path at the same current.
+70. **Where the drawn comparator's delay sits.** The drawn lamqr_cmp adds 234 ps before KX at
+    ss_hot (quench, photon 1, extracted against schematic): about 84 ps in stage 1 and 150 ps in
+    stage 2. KX to QG is unchanged (231 against 233 ps), so the kick's load on KX costs nothing,
+    which corrects the guess in item 69. Adding the drawn wiring to the schematic one net at a time
+    gives OP/ON +55, KX +44, DB +39, C1P/C1N +36, DA +33, D8 +25, INP/INN +18, T1 +16 and T2 +8 ps:
+    4 to 9.5 ps per fF on the diode, load and KX nodes, about 1.3 ps per fF on the cascode nodes.
+71. **Stage-2 gate bars and diode ties in the device (a seventh attempt at fall_time).** The
+    stage-2 mirrors' gates now sit on short bars of their own and the diodes' drains are tied to
+    their gate straps inside the devices, which takes the gate channel and the met3 drops off DA,
+    DB and D8 (5.6, 4.1 and 4.5 fF to 4.9, 3.2 and 3.8 fF). The pixel's fall improved by 16 ps only
+    (1000 to 984 ps at ss_hot, 854 to 839 ps at tt, quench, extracted), with DRC, LVS and the
+    397.5 uA current unchanged; it is kept. The row style's shared channels and met3 drops hold
+    most of each node's wiring: reaching 800 ps needs about 185 ps more at ss_hot, and even no
+    wiring at all on DA, DB, D8 and KX would give at most about 140 ps. Left open: a hand-placed
+    stage 2 wired in li and m1 with the load resistors over the cascodes and the stage-2 pair.
+72. **Diode ties in the kit's one-finger devices.** The generated device's diffusion is not centred
+    on the cell origin (about 0.18 um off at w = 1), and the gate contact's m1 pad reaches 0.185 um
+    below the strap. The first tie missed the strip (LVS split DA, DB and D8) and then left an m1
+    notch of 0.03 um (met1.2). The jumper now runs to the cell centre and the strap is widened down
+    over the pad.
+
+## lamqr_dt with a CMOS Schmitt trigger
+73. **Standard-Vt input PMOS under the starved source.** The Schmitt trigger's PMOS stack ran out
+    of headroom at ss_cold: the falling threshold was 0.60 V against 0.73 V at tt, and the delay
+    6.32 against 5.31 ns (dt bench). Fixed with lvt input PMOS 0.84/0.35: 0.76 to 0.81 V over the
+    corners.
+74. **Feedback PMOS strength, the sizing of item 18.** At 0.42/0.15 it put the falling threshold
+    at 0.68 V against 0.79 V at tt. Sized 0.42/0.5.
+75. **Slow reset of the trigger.** With the feedback NMOS's drain at VDD18, DTO fell 350 to 550 ps
+    after GO (limit 300 ps): the feedback NMOS held the stack's middle node up, and C_d's reset edge
+    lifted Y to 2.03 to 2.16 V at ff, over the 1.98 V oxide limit. A feedback PMOS driven from YB made
+    it worse (420 to 700 ps). Fixed with the feedback drain on GO, a 1.68/0.7 over 1.68/0.15 stack at
+    twice IBDT, and a ramp stop that ends the ramp once the trigger fires (C_d rests near 0.5 V):
+    158 to 266 ps, and Y within 10 mV of VDD18.
+76. **The 6.0 ns dead time at tt against qg_at_rearm at ss_hot.** With C_d at 2.74 um the dead
+    time was 6.09 ns at tt, but QG ended 21.6 mV from VPB at rearm at ss_hot (row 20 mV): the kick's
+    slowed return needs the hold's length. At ss_hot a dead time of 6.99, 7.13 and 7.28 ns gave 14.1,
+    10.6 and 7.7 mV. C_d is 3.25 um: 7.11 ns at ss_hot, 6.36 ns at tt. A dead time of 6.0 ns at tt
+    needs a faster kick return first.
+77. **GO's load.** A 6/0.15 reset PMOS on C_d raised DET to GO to 151.6 ps at tt (budget 150 ps);
+    back at 4/0.15 once the ramp stop shortened the reset: 148.2 ps.
+78. **The old trigger over the oxide limit.** The current comparator's output inverter reached
+    2.002 V in the stress bench at ff_cold; the Schmitt trigger's worst device reaches 1.963 V.
+79. **Dead-time collector read the process as the corner.** tools/dead_time.tcl first took the
+    corner from the deck's first line, which names only the process (ss, ff), and labelled the
+    corners ss and ff. It takes the corner from the run folder's name now and checks it against the
+    process.
