@@ -8,6 +8,8 @@ REN  ens en 1k
 VTPS tps 0 0
 RTP  tps tpull 1k
 .include tests/cases/burst_photons.sp
+* gear: the trapezoidal step collapses on the photon at 112 ns
+.options method=gear
 .tran 10p 225n 0 10p
 .save v(cat) v(pulse) i(v.xspad.vav) v(ph)
 .control

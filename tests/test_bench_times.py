@@ -37,6 +37,28 @@ class Times(unittest.TestCase):
         with self.assertRaises(bench_times.TimesError):
             bench_times.bench_times(spec)
 
+    def test_faults_are_counted(self):
+        config = os.path.join(self.root, "lamqr")
+        touch(f"{config}/spec/quench/tt/run.log.cmd", 1000)
+        touch(f"{config}/spec/quench/tt/run.log", 1030)
+        touch(f"{config}/faults/slip/run/spec/quench/tt/run.log.cmd", 3000)
+        touch(f"{config}/faults/slip/run/spec/quench/tt/run.log", 3005)
+        touch(f"{config}/faults/slip/run/spec/quench/ss_hot/run.log.cmd", 3000)
+        touch(f"{config}/faults/slip/run/spec/quench/ss_hot/run.log", 3012)
+        self.assertEqual(bench_times.fault_times(config), {"slip": (2, 17.0, 12.0)})
+
+    def test_fault_without_runs_fails(self):
+        config = os.path.join(self.root, "lamqr")
+        os.makedirs(f"{config}/faults/slip/run/spec")
+        with self.assertRaises(bench_times.TimesError):
+            bench_times.fault_times(config)
+
+    def test_layout_fault_simulates_nothing(self):
+        config = os.path.join(self.root, "lamqr_div")
+        touch(f"{config}/faults/slip/run.log", 3000)
+        os.makedirs(f"{config}/faults/slip/run")
+        self.assertEqual(bench_times.fault_times(config), {"slip": (0, 0.0, 0.0)})
+
     def test_no_run_fails(self):
         with self.assertRaises(bench_times.TimesError):
             bench_times.main(self.root)

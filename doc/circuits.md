@@ -125,6 +125,33 @@ MSWG, MSWZ, MV1 and MD4 at VDD3, and MQ1, MQ2 and MR2 at their sources (G, Z, RN
 | Z | latch node, high while the reset is on |
 | ZF, ZB, ZD, YD | delayed copies of Z |
 
+## lamqr_dt, the dead-time delay
+
+GO rising connects the ramp sink, a 1:1 mirror of the IBDT diode, to the MIM C_d, which has been
+reset to VDD18, so C_d falls at IBDT / C_d. The trip stage (lamqr_dt_trip) is a six-transistor CMOS
+Schmitt trigger whose PMOS stack is starved by a mirror at twice IBDT. Its falling threshold is
+therefore the NMOS stack's V_GS at that current, a bias rather than a share of VDD18: it moves
+0.16 V per volt of VDD18 where a share of the rail would move about 0.5 V. The input PMOS are lvt so
+that both still conduct with the input at the threshold and VDD18 at 1.71 V. Once the trigger fires,
+an NMOS gated by YB stops the ramp, so C_d rests near 0.5 V and its reset is short. GO falling resets
+C_d through a 4/0.15 PMOS, and the trigger's feedback NMOS, whose drain is GO rather than VDD18,
+pulls the stack's middle node low, so Y falls as soon as C_d is back above the threshold. With IBDT
+open every mirror gate sits at VSS, C_d stays reset, DTO stays low and no current flows.
+
+The dt bench measures the trigger's thresholds on a second lamqr_dt_trip instance driven by a
+10 mV/ns triangle, biased from IBDT with GO high (signoff sim at each corner on the schematic).
+
+| corner | falling threshold (V) | rising threshold (V) | hysteresis (mV) | GO to DTO at 10 uA (ns) | reset (ps) |
+|---|---|---|---|---|---|
+| tt | 0.786 | 1.237 | 451 | 4.57 | 202 |
+| ss_hot | 0.755 | 1.173 | 418 | 4.94 | 263 |
+| ss_cold | 0.757 | 1.187 | 430 | 5.04 | 266 |
+| ff_hot | 0.788 | 1.288 | 500 | 4.47 | 169 |
+| ff_cold | 0.805 | 1.295 | 491 | 4.32 | 158 |
+
+C_d (3.25 x 3.25 um) is the trim, about 0.2 ns per um2. It is set so that the hold lasts long enough
+at ss_hot for the kick's slowed return to settle before the pixel rearms (project row qg_at_rearm).
+
 ## lamqr_tpull, the production-test pull
 
 With the anode below breakdown, TP3 = VDD3 draws about the current of an avalanche from CAT through a

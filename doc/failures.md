@@ -319,3 +319,7 @@ runs on the schematic at the corner named.
     corner from the deck's first line, which names only the process (ss, ff), and labelled the
     corners ss and ff. It takes the corner from the run folder's name now and checks it against the
     process.
+80. **Burst bench stopped at a photon.** With the new lamqr_dt and lamqr_cmp's stage-2 layout the
+    burst bench at tt stopped at the photon of 112 ns with "timestep too small" on the trapezoidal
+    method (CI run of commit 2b808f0), so function_typical had no value. The bench runs with gear,
+    as the kick bench does: 10 of 10 counted.

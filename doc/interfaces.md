@@ -83,7 +83,7 @@ State: an event latch Q, a test latch T, a mask M.
 | KX to QG at half swing | lamqr_kick | <= 150 ps (250) |
 | OUT to DET | lamqr_lsd | <= 200 ps (350) |
 | DET to PULSE, GO | lamqr_ctl | <= 150 ps (250) |
-| GO rise to DTO rise at IBDT = 10 uA | lamqr_dt | 4.8 ns, trimmed by C_d so that the pixel's dead time is 6.0 ns (5.4 to 7.5) |
+| GO rise to DTO rise at IBDT = 10 uA | lamqr_dt | about 4.6 ns, trimmed by C_d so that the pixel's dead time lies inside 5.4 to 7.5 ns |
 | DTO to RST, RST to RSTG low | lamqr_ctl, lamqr_lsu6 | <= 100 ps, <= 300 ps (500) |
 | any lsu3 or lsu3h edge | lamqr_lsu3, lamqr_lsu3h | <= 300 ps (500) |
 
@@ -112,7 +112,7 @@ and lamqr_kick are extracted; the shifters, lamqr_ctl and lamqr_dt are schematic
 | OUT to DET (lsd rise) | shift | 193 ps | 253 ps (ss_hot) | 200 / 350 ps |
 | DET to PULSE | ctl | 148 ps | 193 ps (ss_cold) | 150 / 250 ps |
 | GO rise to HOLD rise | ctl | 1.00 ns | 0.74 (ff_cold) to 1.38 ns (ss_hot) | 0.7 to 1.5 ns |
-| GO rise to DTO rise, IBDT = 10 uA | dt | 4.79 ns | 4.55 (ff_cold) to 4.92 ns (ss_hot) | 4.8 ns |
+| GO rise to DTO rise, IBDT = 10 uA | dt | 4.57 ns | 4.32 (ff_cold) to 5.04 ns (ss_cold) | 4.8 ns |
 | any lsu3 edge | shift | 249 ps | 321 ps (ss_hot) | 300 / 500 ps |
 | RST to RSTG (lsu6, on and off) | shift | 291 ps | 361 ps (ss_hot) | 300 / 500 ps |
 
