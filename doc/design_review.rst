@@ -4,7 +4,7 @@ LAMQR design review table
 Each fault found in the plan and in the first cut, with its failing case, its severity, the fix or
 the reason for none, and the test or run that covers it. Three reviews fed the table: the review of
 the plan (R1 to R10), the second review of the plan (cases 1 to 5) and the review of the first cut
-(F1 to F5). The results come from the CI run of commit 463a1b7 on 2026-12-23, with the four drawn cells extracted and the other cells on their schematics, at the five locked corners, unless a row names another run.
+(F1 to F5). The results of R6, R8 and R9 come from the CI run of commit 35416f9 on 2026-12-23 on a clean clone, the others from the CI run of commit 463a1b7 (the datasheet's results table gives every row from 35416f9), with the four drawn cells extracted and the other cells on their schematics, at the five locked corners, unless a row names another run.
 
 Review of the plan
 ------------------
@@ -61,7 +61,7 @@ Review of the plan
      - ss_cold: an input pair sized for the offset with a mirror load gives 550 to 650 ps
      - serious
      - low-gain preamp with resistor loads, quench path >= 7 mA at ss_cold
-     - quench (fall_time, reaction_time), threshold over 30 samples (threshold_sigma): reaction met, 1061 (ss_hot) worst; threshold sigma met, 12.5 mV; fall **missed** on the extracted core, 1000 (ss_hot) (signoff/pending)
+     - quench (fall_time, reaction_time), threshold over 30 samples (threshold_sigma): reaction met, 1044 (ss_hot) worst; threshold sigma met, 13.0 mV; fall **missed** on the extracted core, 984 (ss_hot) (signoff/pending)
    * - R7
      - a photon during recharge is blind, fed, and races the latch
      - avalanche while the reset is on: lost count or a double count
@@ -73,7 +73,7 @@ Review of the plan
      - tt: 8.5 ns to rearm gives 117 Mcounts/s
      - stretch
      - dead time 6.0 ns typical; recharge to armed at most 1.3 ns
-     - model periodic_mcps (not built yet, signoff/pending); quench dead_time: dead time met, 6.05 (ff_cold) to 7.08 (ss_hot); the model is not built (signoff/pending)
+     - model (periodic_rate, stretch) and quench (dead_time): dead time met, 5.80 (ff_cold) to 7.10 ns (ss_hot); periodic rate **missed** (stretch), 121.5 Mcounts/s at tt (model), because the start of recharge to rearm is 1.89 ns at tt, not 1.3 ns: the reset is held past the release of SENSE for the threshold after rearm (F1)
    * - R9
      - CI time overruns 30 minutes
      - prodtest at five corners plus faults on it: 35 to 50 minutes

@@ -100,14 +100,15 @@ State: an event latch Q, a test latch T, a mask M.
 
 ## Block delays against this budget
 Figures from `signoff sim signoff/lamqr.toml BENCH` at the five locked corners on 2026-12-23 (shift,
-ctl and dt, which carry no row and so are not run by CI), and from the CI run of commit 463a1b7
-(cmp; kick_edge, div_restore and sw_paths through the drawn cells' own configurations). lamqr_cmp
+ctl and dt, which carry no row and so are not run by CI; dt with the Schmitt trigger), from the CI
+run of commit 35416f9 (cmp), and from the CI run of commit 463a1b7 (kick_edge, div_restore and
+sw_paths through the drawn cells' own configurations). lamqr_cmp
 and lamqr_kick are extracted; the shifters, lamqr_ctl and lamqr_dt are schematic.
 
 | step | bench | tt | worst corner | budget |
 |---|---|---|---|---|
-| SENSE crossing to OUT | cmp | 884 ps | 977 (ss_hot) | 250 / 400 ps: **missed** (signoff/pending) |
-| OUT recovery after the restore | cmp | 3.15 ns | 3.91 (ss_hot) | 1.5 ns: **missed** |
+| SENSE crossing to OUT | cmp | 867 ps | 959 (ss_hot) | 250 / 400 ps: **missed** (signoff/pending) |
+| OUT recovery after the restore | cmp | 3.13 ns | 3.89 (ss_hot) | 1.5 ns: **missed** |
 | KIN (KX) at VDD3/2 to QG half swing | kick_edge | 158 ps | 195.9 ps (ss_hot) | 150 / 250 ps |
 | OUT to DET (lsd rise) | shift | 193 ps | 253 ps (ss_hot) | 200 / 350 ps |
 | DET to PULSE | ctl | 148 ps | 193 ps (ss_cold) | 150 / 250 ps |
