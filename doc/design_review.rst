@@ -79,7 +79,7 @@ Review of the plan
      - prodtest at five corners plus faults on it: 35 to 50 minutes
      - minor
      - faults aim at short benches; configurations run side by side; bench times printed
-     - make test prints each bench's time and the total: printed; the CI run on a clean clone took 10.5 minutes of wall time on this 8-core machine, 133 simulation runs and 4438 s of simulation in all (main configuration 4391 s, longest run prodtest1 305 s)
+     - make test prints each bench's time, the planted faults' reruns and the whole run's simulation time: printed; the CI run of 35416f9 on a clean clone took 10.5 minutes of wall time on this 8-core machine and 4295 s of simulation on one core in all, faults and the OpenROAD flow included
    * - R10
      - disabled power and an open IBDT
      - EN = 0: keeper into the hold NMOS, up to 69 uW; open IBDT: stuck in hold

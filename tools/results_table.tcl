@@ -81,6 +81,20 @@ proc cell_text {list} {
     return "[format %.4g [lindex $sorted 0]] to [format %.4g [lindex $sorted end]] ([llength $list] samples)"
 }
 
+# a stretch row is met when every value lies inside its limits
+proc stretch_status {limits name found} {
+    set met 1
+    dict for {corner list} $found {
+        if {$corner in {unit samples}} continue
+        foreach value $list {
+            set low [dict get $limits $name min]
+            set high [dict get $limits $name max]
+            if {($low ne "" && $value < $low) || ($high ne "" && $value > $high)} { set met 0 }
+        }
+    }
+    return [expr {$met ? "stretch, met" : "stretch, missed"}]
+}
+
 proc values_row {values name} {
     global corners
     set row {}
@@ -119,7 +133,7 @@ proc table {runs limits} {
                 error "row $name has values but no verdict in $folder"
             }
             lappend lines "| [join [concat [list $name [source_of $name $config] [limit_text $limits $name]] \
-                [values_row $values $name] [list [dict get $found unit] "stretch" $label]] { | }] |"
+                [values_row $values $name] [list [dict get $found unit] [stretch_status $limits $name $found] $label]] { | }] |"
         }
     }
     return [join $lines \n]
