@@ -129,8 +129,8 @@ proc model_times {react dead switch} {
 
 # the model
 
-proc run_model {root folder times} {
-    set vvp [file join $folder model.vvp]
+# the model's testbench with the times as parameters, into vvp
+proc compile_model {root vvp times} {
     set defines {}
     foreach {key param} {t_onset T_ONSET t_react T_REACT t_fall T_FALL t_dead T_DEAD
                          t_recharge T_RECHARGE t_rearm T_REARM} {
@@ -138,6 +138,11 @@ proc run_model {root folder times} {
     }
     exec iverilog -g2012 {*}$defines -o $vvp \
         [file join $root model lamqr_model.sv] [file join $root model lamqr_model_tb.sv] 2>@1
+    return $vvp
+}
+
+proc run_model {root folder times} {
+    set vvp [compile_model $root [file join $folder model.vvp] $times]
     set quench [parse_figures [exec vvp -n $vvp +quench 2>@1]]
     require $quench {dead1_ns dead2_ns pulses} "the model's quench"
     if {[dict get $quench pulses] != 2} { error "the model counted [dict get $quench pulses] of two photons" }

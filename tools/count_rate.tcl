@@ -23,18 +23,6 @@ proc corner_times {log} {
         t_rearm [dict get $printed rearm_ns]]
 }
 
-proc compile_model {root folder corner times} {
-    set vvp [file join $folder model_$corner.vvp]
-    set defines {}
-    foreach {key param} {t_onset T_ONSET t_react T_REACT t_fall T_FALL t_dead T_DEAD
-                         t_recharge T_RECHARGE t_rearm T_REARM} {
-        lappend defines -P lamqr_model_tb.$param=[dict get $times $key]
-    }
-    exec iverilog -g2012 {*}$defines -o $vvp \
-        [file join $root model lamqr_model.sv] [file join $root model lamqr_model_tb.sv] 2>@1
-    return $vvp
-}
-
 proc main {argv} {
     global root rates photons seed
     if {[llength $argv] != 2} { error "usage: count_rate.tcl RUNS CSV" }
@@ -57,7 +45,7 @@ proc main {argv} {
     lappend lines "corner,role,onset_ns,dead_ns,rearm_ns,photon_set_mcps,photon_mcps,counted_mcps"
     foreach corner $chosen role {typical slowest fastest} {
         set times [dict get $all $corner]
-        set vvp [compile_model $root $runs $corner $times]
+        set vvp [compile_model $root [file join $runs model_$corner.vvp] $times]
         foreach rate $rates {
             set run [parse_figures [exec vvp -n $vvp +poisson +rate_mcps=$rate +photons=$photons +seed=$seed 2>@1]]
             require $run {photon_mcps counted_mcps} "the model at $rate Mcounts/s"
