@@ -425,12 +425,14 @@ let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xu6.dn))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xu6.fg) - v(xu6.nvb))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(s3_u6) - v(xu6.nvb))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xu6.fz) - v(xu6.nvb))))
-let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(s3_u6) - v(xu6.g))))
-let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(s3_u6))))
+let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(s3_u6) - v(xu6.bz))))
+let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xu6.bz) - v(xu6.g))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(a6) - v(xu6.n1))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(a6))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(s3_u6) - v(xu6.w1))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(s3_u6) - v(xu6.n1))))
+let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(s3_u6))))
+let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(s3_u6) - v(xu6.g))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xu6.ab) - v(xu6.n2))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xu6.ab))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xu6.dn) - v(xu6.n2))))
@@ -447,7 +449,6 @@ let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(s6_u6) - v(xu6.zd))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xu6.g) - v(xu6.z))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xu6.g) - v(xu6.ku))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(s6_u6) - v(xu6.g))))
-let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(s3_u6) - v(xu6.bz))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xu6.z) - v(y6))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(s6_u6) - v(y6))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(s3_u6) - v(y6))))
@@ -487,12 +488,14 @@ let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xo6.dn))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xo6.fg) - v(xo6.nvb))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(vdd3) - v(xo6.nvb))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xo6.fz) - v(xo6.nvb))))
-let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(vdd3) - v(xo6.g))))
-let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(vdd3))))
+let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(vdd3) - v(xo6.bz))))
+let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xo6.bz) - v(xo6.g))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(ao6) - v(xo6.n1))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(ao6))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(vdd3) - v(xo6.w1))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(vdd3) - v(xo6.n1))))
+let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(vdd3))))
+let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(vdd3) - v(xo6.g))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xo6.ab) - v(xo6.n2))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xo6.ab))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xo6.dn) - v(xo6.n2))))
@@ -509,7 +512,6 @@ let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(vdd6) - v(xo6.zd))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xo6.g) - v(xo6.z))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xo6.g) - v(xo6.ku))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(vdd6) - v(xo6.g))))
-let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(vdd3) - v(xo6.bz))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xo6.z) - v(yo6))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(vdd6) - v(yo6))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(vdd3) - v(yo6))))
@@ -549,12 +551,14 @@ let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(s0_s6) - v(xs6.dn))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xs6.fg) - v(xs6.nvb))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(s3_s6) - v(xs6.nvb))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xs6.fz) - v(xs6.nvb))))
-let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(s3_s6) - v(xs6.g))))
-let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(s0_s6) - v(s3_s6))))
+let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(s3_s6) - v(xs6.bz))))
+let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xs6.bz) - v(xs6.g))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(as) - v(xs6.n1))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(as) - v(s0_s6))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(s3_s6) - v(xs6.w1))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(s3_s6) - v(xs6.n1))))
+let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(s0_s6) - v(s3_s6))))
+let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(s3_s6) - v(xs6.g))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xs6.ab) - v(xs6.n2))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(s0_s6) - v(xs6.ab))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xs6.dn) - v(xs6.n2))))
@@ -571,7 +575,6 @@ let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(s6_s6) - v(xs6.zd))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xs6.g) - v(xs6.z))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xs6.g) - v(xs6.ku))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(s6_s6) - v(xs6.g))))
-let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(s3_s6) - v(xs6.bz))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xs6.z) - v(ys6))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(s6_s6) - v(ys6))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(s3_s6) - v(ys6))))
@@ -611,12 +614,14 @@ let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xr6.dn))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xr6.fg) - v(xr6.nvb))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(r3m) - v(xr6.nvb))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xr6.fz) - v(xr6.nvb))))
-let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(r3m) - v(xr6.g))))
-let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(r3m))))
+let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(r3m) - v(xr6.bz))))
+let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xr6.bz) - v(xr6.g))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(ar) - v(xr6.n1))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(ar))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(r3m) - v(xr6.w1))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(r3m) - v(xr6.n1))))
+let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(r3m))))
+let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(r3m) - v(xr6.g))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xr6.ab) - v(xr6.n2))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xr6.ab))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xr6.dn) - v(xr6.n2))))
@@ -633,7 +638,6 @@ let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(r6m) - v(xr6.zd))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xr6.g) - v(xr6.z))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xr6.g) - v(xr6.ku))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(r6m) - v(xr6.g))))
-let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(r3m) - v(xr6.bz))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(xr6.z) - v(yr6))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(r6m) - v(yr6))))
 let lsu6_g5 = max(lsu6_g5, vecmax(abs(v(r3m) - v(yr6))))

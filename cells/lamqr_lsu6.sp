@@ -28,8 +28,8 @@ XMBG2 QG AB VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12
 XCBG BG QG sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5  ; 85 fF: lifts BG (MGG's gate, about 25 fF) about 1.1 V during the packet; bottom plate on QG
 XRBG VDD3 BG VSS sky130_fd_pr__res_high_po w=0.35 l=16  ; 15 kOhm: BG back to VDD3 in about 2 ns (ready for the next edge 5 ns on); loses under 10 % of the boost in a packet; no current at rest
 XMBZ1 QZ D2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; QZ = not D2; holds QZ near VSS as FZ's fall drags BZ down
-XMBZ2 QZ D2 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; as MBG2
-XCBZ BZ QZ sky130_fd_pr__cap_mim_m3_1 w=8 l=8  ; 130 fF: as CBG, for MGZ and MZF (about 45 fF of gate); bottom plate on QZ
+XMBZ2 QZ D2 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58  ; drives CBZ (165 fF) up in about 50 ps
+XCBZ BZ QZ sky130_fd_pr__cap_mim_m3_1 w=9 l=9  ; 165 fF: as CBG, for MGZ, MZF and MGF (about 60 fF of gate); bottom plate on QZ
 XRBZ VDD3 BZ VSS sky130_fd_pr__res_high_po w=0.35 l=16  ; as RBG
 XMCLG CD RREF FG VDD3 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; clamp: takes FG's up-kick (up to 0.5 mA), within 0.3 V of rest in 5 ns; n-well at VDD3
 XMCLZ CD RREF FZ VDD3 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; as MCLG
@@ -43,7 +43,7 @@ XMV1 NVB DN VDD3 VDD3 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.121
 XMV2 NVB DN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; NVB = 0 while VDD18 is absent
 XMSWG FG NVB VDD3 VDD3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; ties FG to VDD3 while VDD18 is absent (follows a VDD3 ramp); n-well at VDD3: FG stays below VDD3
 XMSWZ FZ NVB VDD3 VDD3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; as MSWG, for FZ
-XMGF VDD3 VDD3 G VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; floor on G near VDD3 - Vtn, for MU's oxide as Z's fall drags G down (1.4 V at ss_cold with 10 um)
+XMGF VDD3 BZ G VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; floor on G, gate on BZ: boosted while Z's fall drags G down at reset off, so G stays within 5.5 V of VDD6 with VDD3 at its low edge
 XCR RREF VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6  ; 70 fF holds RREF against the clamps' gate coupling; bottom plate on VSS
 * level stacks (no edge needed): G down while A = 1, Z down while A = 0 or VDD18 is absent
 XMN1 N1 A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; small: beats only MGW (0.42/4) and leakage, sets G low with no edge

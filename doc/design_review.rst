@@ -192,3 +192,23 @@ Review of the first cut
      - the follower's sense input is its own port (VPBS), joined to VPB in the pixel, so the loop
        can be broken at the output with the pixel's load on it
      - stability at every corner, locked row vpb_stability (at least 60 degrees): met, 85.2 (ff_cold) worst, 87.7 (ff_hot) best
+
+Found in later runs
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 25 8 25 17
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - run that covers it, and its result
+   * - L1
+     - lamqr_lsu6: G's floor follows VDD3
+     - reset off, VDD6 6.93 V, VDD3 3.135 V: 5.56 V on MGW
+     - minor
+     - MGF's gate on BZ
+     - stress, project row oxide_rails_split: met, 5.03 V (ss_cold; signoff sim, 2026-12-23)

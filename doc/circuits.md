@@ -57,7 +57,8 @@ Reset off (A falling): D2 = NAND(AB, E3) falls for the delay line's length (E3 i
 0.45 ns over the corners) and drops FZ. The packet takes Z about 3 V down in about 0.1 ns, and Y rises
 through MO1. MZN (gate Y) then holds Z at VDD3. MZF (gate BZ) conducts only while BZ is boosted, and it
 takes Z to VDD3 from either side, so the packet cannot take Z far below VDD3, where the p-well
-junctions would conduct.
+junctions would conduct. G is still low from the last reset on, and Z's fall drags it further down
+through MU's channel. MGF, on the same boosted gate, holds it up.
 
 Reset on (A rising): ABK (A inverted, fast fall) drops FG. A packet on the light node G (MU's gate,
 about 40 fF) takes it 3.5 to 4.5 V down in 60 ps, MU (22 um) lifts Z, and Y falls through MO2. MUC, in
@@ -98,12 +99,19 @@ The rest current (shift bench, lsu6_vdd6_static_ua and lsu6_vdd3_static_ua) is 1
 
 ### Oxide and wells
 
-Thick gates see at most VDD6 - VDD3 + |Vtp| in operation. G, the one node that goes well below VDD3
-(Z's fall couples into it through MU), stays above 1.4 V, so VDD6 - G stays below 5.3 V. MGF floors it
-near VDD3 - Vtn. BG and BZ reach VDD3 + 1.3 V. The 1.8 V devices sit on the 1.8 V side only and drive
-MIM bottom plates and thick gates. The delay line drives MIM loads through minimum devices, so no edge
-kicks a 1.8 V node past its rail. QG is driven from AB, not from ABK, which FG's MIM pulls below VSS as
-G is dragged down at reset off.
+Thick gates see at most VDD6 - VDD3 + |Vtp| in operation, except those on G, the one node that goes
+well below VDD3. At reset off, Z's fall drags G down while ZF still holds the gates of MGR and MGW
+at VDD6, and MU's n-well is at VDD6. The floor must therefore keep G within 5.5 V of VDD6 wherever
+the rails lie in their bands, and a floor at VDD3 - Vtn (about 1.4 V at ss_cold with VDD3 at its low
+edge) is too low. MGF's gate is on BZ, which the reset-off packet boosts by about 1.35 V while Z
+falls, so the floor rises with it. Between edges BZ is at VDD3 and MGF floors G near VDD3 - Vtn. In
+the stress bench (signoff sim on 2026-12-23, extracted core) the largest thick-gate voltage is 4.43
+to 4.81 V at the five corners, on MGZ, and 5.03 V on MU with VDD6 at 6.93 V and VDD3 at 3.135 V at
+ss_cold (4.84 V at ff_cold, 4.63 V at ff_hot), so G stays above 1.9 V there. BG and BZ peak 1.4 V
+above VDD3. The 1.8 V devices sit on the 1.8 V side only and drive MIM bottom plates and thick
+gates. The delay line drives MIM loads through minimum devices, so no edge kicks a 1.8 V node past
+its rail. QG is driven from AB, not from ABK, which FG's MIM pulls below VSS as G is dragged down at
+reset off.
 
 MO2, MZN, MZF, MF2, MF4, MB2, MSD2 and MSD4 sit in one isolated p-well at VDD3, and MR1 in a second
 isolated p-well at RN, both in one deep n-well at VDD6. Their diodes (XDPW, XDPR, XDPS) are in the

@@ -323,3 +323,18 @@ runs on the schematic at the corner named.
     burst bench at tt stopped at the photon of 112 ns with "timestep too small" on the trapezoidal
     method (CI run of commit 2b808f0), so function_typical had no value. The bench runs with gear,
     as the kick bench does: 10 of 10 counted.
+
+## lamqr_lsu6 with the rails apart
+81. **MGR and MGW over 5.5 V with VDD6 high and VDD3 low.** At reset off Z's fall drags G, still
+    low from the reset, down through MU's channel while ZF holds MGR's and MGW's gates at VDD6. G's
+    only floor, MGF with its gate on VDD3, sits near VDD3 - Vtn and follows VDD3 down while ZF
+    follows VDD6 up. With VDD6 at 6.93 V and VDD3 at 3.135 V the stress bench (extracted core) gave
+    5.56 V at ss_cold, 5.55 V at ff_cold and 5.48 V at ff_hot, the five locked corners at most 5.23 V,
+    where the rails move together. The row oxide_rails_split now runs the stress bench at that
+    setting. Tried on the cell alone (A from a kit buffer, 60 fF on Y, ss_cold at that setting):
+    MGF widened from 10 to 20 um, 5.43 V, too little margin; MGF's gate on BZ, 5.33 V, but the off
+    edge 21 ps slower at tt (shift: 312 ps against the 300 ps budget), because MGF's gate slowed
+    BZ's boost. Kept: MGF's gate on BZ with CBZ 8 to 9 um (130 to 165 fF) and MBZ2 6 to 9 um, so
+    the boost keeps its speed. Stress bench: 5.03 V at ss_cold, 4.84 V at ff_cold, 4.63 V at ff_hot
+    at the split rails, 4.43 to 4.81 V at the five corners; shift: off edge 295 ps at tt, 363 ps at
+    ss_hot (291 and 361 before).

@@ -115,21 +115,24 @@ and lamqr_kick are extracted; the shifters, lamqr_ctl and lamqr_dt are schematic
 | GO rise to HOLD rise | ctl | 1.00 ns | 0.74 (ff_cold) to 1.38 ns (ss_hot) | 0.7 to 1.5 ns |
 | GO rise to DTO rise, IBDT = 10 uA | dt | 4.57 ns | 4.32 (ff_cold) to 5.04 ns (ss_cold) | 4.8 ns |
 | any lsu3 edge | shift | 249 ps | 321 ps (ss_hot) | 300 / 500 ps |
-| RST to RSTG (lsu6, on and off) | shift | 291 ps | 361 ps (ss_hot) | 300 / 500 ps |
+| RST to RSTG (lsu6, on and off) | shift | 295 ps | 363 ps (ss_hot) | 300 / 500 ps |
 
-The reset now runs from DTO's rise until 0.3 to 0.57 ns after RSTR falls (ctl bench: RST is 1.5 to
-2.7 ns wide over the corners). The ctl bench counts 10 of its 10 events at tt, ff_hot and ff_cold
-and 9 at ss_hot and ss_cold: there the longer cycle puts its stand-in photon E inside the previous
-event's recharge, where the restore holds its sense node, so E gives only a 150 ps DET glitch. The
-pixel benches, whose SPAD keeps avalanching until it is quenched, count every photon (sweep: 18 of
-18 at every corner).
+The shift bench's second pulse, a reset of only 0.6 ns that starts 5 ns after the first one ends,
+turns RSTG on in 319 ps and off in 339 ps at tt (417 and 448 ps at ss_hot). The reset now runs from
+DTO's rise until 0.3 to 0.57 ns after RSTR falls (ctl bench: RST is 1.5 to 2.7 ns wide over the
+corners). The ctl bench counts 10 of its 10 events at tt, ff_hot and ff_cold and 9 at ss_hot and
+ss_cold: there the longer cycle puts its stand-in photon E inside the previous event's recharge,
+where the restore holds its sense node, so E gives only a 150 ps DET glitch. The pixel benches,
+whose SPAD keeps avalanching until it is quenched, count every photon (sweep: 18 of 18 at every
+corner).
 
 ## Crossings
 `make crossings` (signoff/crossings.toml) runs each block's bench and the pixel's quench and idle
 once at the crossings beyond the locked corners: ss at -40 C with res and cap low (ss_cold_rclow),
 ff at 85 C with every rail at its low edge and res and cap high (ff_hot_low), ss at 85 C with VDD6
 at its low edge and VDD3 at its high edge (rails_apart, design review R5), and sf and fs at 27 C.
-Run on 2026-12-23 on the tree of commit 463a1b7 (drawn cells extracted).
+Run on 2026-12-23 on the tree of commit 463a1b7 (drawn cells extracted), except the lsu6 row, which
+is the shift bench at these crossings on the present lamqr_lsu6 (signoff sim on 2026-12-23, schematic).
 
 | figure | ss_cold_rclow | ff_hot_low | rails_apart | sf | fs | row |
 |---|---|---|---|---|---|---|
@@ -147,7 +150,7 @@ Run on 2026-12-23 on the tree of commit 463a1b7 (drawn cells extracted).
 | kick, KIN to QG half swing, ps | 158 | 172 | 177 | 156 | 161 | 250 |
 | reset path, mA (RSTG at VDD3) | 3.12 | 3.05 | 2.55 | 3.61 | 4.24 | 2.2 |
 | quench path, mA (QG 2.5 V, CAT 1 V) | 9.64 | 7.58 | 7.10 | 9.25 | 8.05 | 7 at ss_cold |
-| lsu6 on / off, ps | 293 / 347 | 303 / 291 | 371 / 357 | 277 / 303 | 292 / 281 | 300 / 500 |
+| lsu6 on / off, ps | 293 / 348 | 303 / 297 | 371 / 358 | 277 / 303 | 292 / 288 | 300 / 500 |
 
 At rails_apart RSTG reaches VDD3 and the reset path still carries 2.55 mA, so the recharge (727 ps)
 meets its row: design review R5 holds. The comparator's 411 uA at sf is over its block budget of
