@@ -1,6 +1,6 @@
 * lamqr_div
-* ratio C1/(C1 + C2 + C_SENSE) = 1/3 with the drawn SENSE's ~34 fF of wiring (~7 fF of it to CAT)
-* beside ~87 fF of pair, switch and dummy
+* C1 sized for C1/(C1 + C2 + C_SENSE) = 1/3 with ~34 fF of SENSE wiring (~7 fF of it to CAT) beside
+* ~87 fF of pair, switch and dummy; the drawn divider gives 0.306 at tt
 .subckt lamqr_div CAT SENSE VRST RSTR3 VDD3 VSS
 
 * C1, six 10 fF units: top plates on SENSE, bottom plates on the driven side CAT

@@ -59,30 +59,44 @@ between blocks in the block interfaces page.
 | VDD18 | supply | | 1.71 to 1.89 V | control logic, dead-time delay, down-shifter output |
 | VSS | supply | | 0 V | substrate |
 
-The detection threshold at CAT is about 3 (VRST - VREF), 200 mV with the typical pin levels.
+The detection threshold at CAT is about (VRST - VREF) divided by the divider's ratio, which is 0.306
+on the drawn divider at tt. The threshold bench gives 234 mV at tt with the typical pin levels
+(signoff sim on 2026-12-23, extracted core). The ratio is lower at the fast corners, where the MIM
+capacitors are smaller against SENSE's wiring and the comparator's input pair, so the threshold is
+higher there.
 
 ## Rails and ordering
 
 Each rail may lie within 5 % of its nominal value, from -40 to 85 C. At all times, ramps included,
 VDD3 must stay at or above VDD6 - 5.0 V, so that no cascode or reset-PMOS gate sees more than 5.5 V,
-and VDD6 must stay at or above VDD3 - 0.3 V, so that the isolated p-well of lamqr_lsu6 (at VDD3) does
-not forward-bias into its deep n-well (at VDD6). VDD18 may come and go at any time. While it is absent
-the pixel sits in its disabled state. The stress bench ramps the rails in both allowed orders with
-VDD18 first and last. The largest rail current while the rails move is the rail_crowbar row of the
-results table.
+and VDD6 must stay at or above VDD3 - 0.3 V, so that the isolated p-well of lamqr_lsu6 (at VDD3)
+does not forward-bias into its deep n-well (at VDD6). The stress bench ramps the rails in both
+allowed orders with VDD18 first and last. The largest rail current while the rails move is the
+rail_crowbar row of the results table.
+
+EN is the pixel's only reset, because lamqr_ctl has no power-on state of its own. EN must be held
+low until VDD6, VDD3 and VDD18 are all up, and must be taken low before VDD18 returns after a loss.
+VDD18 may fall at any time, and while it is absent the pixel sits in its disabled state. The pixel
+arms again only when EN is raised with the rails up. With EN high while VDD18 rises the pixel fails:
+it can stay held with CAT near VSS and the recharge never started, or it can arm with CAT at VSS, so
+that SENSE is released low and ends far above VREF once the keeper lifts CAT. The pixel is then
+blind until SENSE's weak path restores it, microseconds later. With VDD18 up first and EN tied to
+it, it can also give a PULSE with no photon while VDD3 ramps. The stress bench holds EN low through
+every ramp.
 
 ## Operating modes
 
 Enabled (EN = 1). The pixel is armed: CAT at VDD6 on the keeper, SENSE floating at VRST, QG at VPB.
-An avalanche that pulls CAT 200 mV below rest is detected. PULSE rises, the switch pulls CAT to VSS
-and the hold keeps it there for the dead time, during which photons are lost because the SPAD sits at
-breakdown. The reset PMOS then recharges CAT with SENSE still held at VRST, SENSE is released, the
-reset ends and the event latch clears. PULSE falls at rearm. A photon that arrives during the recharge
-is seen once the reset ends, and is quenched and counted once.
+An avalanche that pulls CAT below rest by more than the detection threshold is detected. PULSE
+rises, the switch pulls CAT to VSS and the hold keeps it there for the dead time, during which
+photons are lost because the SPAD sits at breakdown. The reset PMOS then recharges CAT with SENSE
+still held at VRST, SENSE is released, the reset ends and the event latch clears. PULSE falls at
+rearm. A photon that arrives during the recharge is seen once the reset ends, and is quenched and
+counted once.
 
 Disabled (EN = 0, or VDD18 absent). CAT is held at VSS, SENSE is restored, the comparator and the
-keeper are off, and PULSE is 0. The disabled power is the disabled_power row. A rising EN runs the
-recharge and the rearm with PULSE and the kick masked, so enabling never counts.
+keeper are off, and PULSE is 0. The disabled power is the disabled_power row. A rising EN with the
+rails up runs the recharge and the rearm with PULSE and the kick masked, so enabling never counts.
 
 Production test. With the anode held below breakdown (-18 V in the benches), each rising edge of
 TPULL while the pixel is armed fires one pull of CAT: a res_high_po of about R_D and a cascoded switch

@@ -338,3 +338,11 @@ runs on the schematic at the corner named.
     the boost keeps its speed. Stress bench: 5.03 V at ss_cold, 4.84 V at ff_cold, 4.63 V at ff_hot
     at the split rails, 4.43 to 4.81 V at the five corners; shift: off edge 295 ps at tt, 363 ps at
     ss_hot (291 and 361 before).
+
+## Datasheet
+82. **EN during the rail ramps, and the threshold.** The datasheet let VDD18 come and go at any time
+    and said nothing of EN while the rails come up, but EN is lamqr_ctl's only reset: with EN high as
+    VDD18 rises the pixel can stay held or arm blind. It also gave the threshold as 3 (VRST - VREF),
+    200 mV, where the drawn divider's ratio is 0.306 at tt and the threshold bench gives 234 mV
+    (extracted core). The datasheet now requires EN low until the rails are up and gives the
+    threshold through the drawn ratio.

@@ -34,11 +34,13 @@ With VDD3 and VDD6 up and VDD18 at 0 V, or with EN = 0, the pixel is disabled: H
 ARM3 = TP3 = EN3 = 0, RSTG = VDD6 (reset off), QG at VPB, keeper and comparator off, PULSE = 0.
 Two 1.8-to-3.3 V shifters give this: `lamqr_lsu3` rests at 0 and `lamqr_lsu3h` rests at VDD3 while
 VDD18 is absent (the architecture's single lsu3 cannot rest both ways). `lamqr_lsu6` rests at VDD6.
+lamqr_ctl has no power-on state, and EN is its only reset: these levels hold after VDD18 returns only
+if EN is low by then, so EN must stay low until every rail is up (datasheet, Rails and ordering).
 
 ## Ports and contracts
 | cell | ports | contract |
 |---|---|---|
-| lamqr_div | CAT SENSE VRST RSTR3 VDD3 VSS | SENSE = CAT/3 (+-3 %) about its restored level while RSTR3 = 0; RSTR3 = VDD3 connects SENSE to VRST through a PMOS (gate driven by an inverter on VDD3); a weak always-on path SENSE-VRST, far stronger than junction leakage at 85 C, far slower than an event |
+| lamqr_div | CAT SENSE VRST RSTR3 VDD3 VSS | SENSE follows CAT times the divider's ratio about its restored level while RSTR3 = 0: 1/3 by design, 0.306 drawn at tt with the comparator on SENSE (threshold bench, extracted core), lower at the fast corners; RSTR3 = VDD3 connects SENSE to VRST through a PMOS (gate driven by an inverter on VDD3); a weak always-on path SENSE-VRST, far stronger than junction leakage at 85 C, far slower than an event |
 | lamqr_cmp | INP INN OUT KX EN3 IBC NB VDD3 VSS | INP = SENSE, INN = VREF; KX (the second stage's push-pull node, idling at VSS) and OUT rise to VDD3 when INP < INN; KX drives the kick gate, OUT the down-shifter; EN3 = 0: no current but the NB diode, KX = OUT = 0 |
 | lamqr_kick | KIN ARM3 HOLD3 RSTR3 EN3 QG QX NB VPB VPBS VDD3 VSS | kick buffer latches: it fires when KIN is high while ARM3 is high, stays high while KIN stays high until RSTR3 rises, then returns with a slowed edge while QG is clamped; QG clamp to VPB on RSTR3; hold NMOS QX-VSS on HOLD3; weak ~0.3 MOhm tie QG-VPB (one 0.42/20 NMOS); VPB buffer at a tenth of its current while EN3 = 0; VPB is the follower's output and VPBS its sense input, joined in lamqr_pixel |
 | lamqr_sw | CAT QG QX RSTG NB EN3 VDD6 VDD3 VSS | quench NMOS QX-VSS (gate QG) under an NMOS cascode (gate VDD3) to CAT; reset PMOS (gate RSTG) over a PMOS cascode (gate VDD3); keeper (8 uA, 20/0.5 near weak inversion) mirrored from NB, off while EN3 = 0; a compensation node that takes back the reset PMOS's turn-off charge from RX |
@@ -67,7 +69,7 @@ State: an event latch Q, a test latch T, a mask M.
 - RST = 1 from DTO's rise until about 0.3 ns after RSTR falls (R3); RST = 0 whenever EN = 0. SENSE
   is therefore released while the reset PMOS still holds CAT at VDD6, and the reset PMOS's turn-off
   kick (taken back by lamqr_sw's compensation) and the keeper's settling can only move the threshold
-  up, never below its 200 mV.
+  up, never below its level at release.
 - Q clears with RST's fall (R3), whatever DET is.
 - TP: set by a rising edge of TPULL while ARM = 1, cleared by DET = 1 or EN = 0 (one edge, one pull,
   whatever TPULL's width).
