@@ -51,9 +51,9 @@ voltage to its source, drain and body at the deck's marked line. Its timeline is
 crowbar_ma is the largest current of any rail while the rails move (0 to 245 ns and 420 to 850 ns),
 where no avalanche or recharge runs. disabled_uw is the rails' power with EN low (220 to 245 ns).
 
-The stress bench runs at the five corners and, for the row oxide_rails_split, again at ss_cold,
-ff_cold and ff_hot with VDD6 at its high edge (6.93 V) and VDD3 at its low edge (3.135 V), which the
-ordering rule allows.
+The stress bench runs at the five corners and, for the row oxide_rails_split, again at ss_cold and
+ff_cold with VDD6 at its high edge (6.93 V) and VDD3 at its low edge (3.135 V), which the ordering
+rule allows.
 
 ## Block benches
 
