@@ -4,7 +4,7 @@ LAMQR design review table
 Each fault found in the plan and in the first cut, with its failing case, its severity, the fix or
 the reason for none, and the test or run that covers it. Three reviews fed the table: the review of
 the plan (R1 to R10), the second review of the plan (cases 1 to 5) and the review of the first cut
-(F1 to F5). The results of R6, R8 and R9 come from the CI run of commit 35416f9 on 2026-12-23 on a clean clone, the others from the CI run of commit 463a1b7 (the datasheet's results table gives every row from 35416f9), with the four drawn cells extracted and the other cells on their schematics, at the five locked corners, unless a row names another run.
+(F1 to F5); L1 was found in a later run. The results of R6 and R8 come from the CI run of commit 35416f9 on 2026-12-23 on a clean clone, those of R4, R9 and L1 from the CI runs named in them, the others from the CI run of commit 463a1b7 (the datasheet's results table gives every row from the CI run of 6d168e4), with the four drawn cells extracted and the other cells on their schematics, at the five locked corners, unless a row names another run.
 
 Review of the plan
 ------------------
@@ -48,7 +48,7 @@ Review of the plan
      - serious
      - datasheet rule VDD3 >= VDD6 - 5.0 V; shifters rest in the disabled state while VDD18 is
        absent
-     - stress: locked row oxide_stress, project rows rail_crowbar and oxide_1v8: thick oxide met, 5.23 (ff_cold); rail current met, 0.89 (ss_cold); 1.8 V oxide **missed**, 2.16 (ff_cold) (signoff/pending)
+     - stress: locked row oxide_stress, project rows rail_crowbar and oxide_1v8: thick oxide met, 4.81 (ff_cold); rail current met, 0.89 (ss_cold); 1.8 V oxide **missed**, 2.16 (ff_cold) (signoff/pending); CI run of 6d168e4
    * - R5
      - RSTG cannot reach VDD3 through a PMOS-cascoded shifter
      - recharge at ss_cold with ~1.6 V of gate drive left
@@ -79,7 +79,7 @@ Review of the plan
      - prodtest at five corners plus faults on it: 35 to 50 minutes
      - minor
      - faults aim at short benches; configurations run side by side; bench times printed
-     - make test prints each bench's time, the planted faults' reruns and the whole run's simulation time: printed; the CI run of 35416f9 on a clean clone took 10.5 minutes of wall time on this 8-core machine and 4295 s of simulation on one core in all, faults and the OpenROAD flow included
+     - make test prints each bench's time, the planted faults' reruns and the whole run's simulation time: printed; the CI runs of 0685466 and 6d168e4 on clean clones took 18 and 26 minutes of wall time on this 8-core machine and printed 7420 and 10849 s of simulation on one core, faults and the OpenROAD flow included, **over** the 7,200 s budget (signoff/pending); the run of 35416f9 printed 4295 s
    * - R10
      - disabled power and an open IBDT
      - EN = 0: keeper into the hold NMOS, up to 69 uW; open IBDT: stuck in hold
@@ -211,4 +211,4 @@ Found in later runs
      - reset off, VDD6 6.93 V, VDD3 3.135 V: 5.56 V on MGW
      - minor
      - MGF's gate on BZ
-     - stress, project row oxide_rails_split: met, 5.03 V (ss_cold; signoff sim, 2026-12-23)
+     - stress, project row oxide_rails_split: met, 5.03 V (ss_cold), CI run of 6d168e4
