@@ -103,15 +103,16 @@ Thick gates see at most VDD6 - VDD3 + |Vtp| in operation, except those on G, the
 well below VDD3. At reset off, Z's fall drags G down while ZF still holds the gates of MGR and MGW
 at VDD6, and MU's n-well is at VDD6. The floor must therefore keep G within 5.5 V of VDD6 wherever
 the rails lie in their bands, and a floor at VDD3 - Vtn (about 1.4 V at ss_cold with VDD3 at its low
-edge) is too low. MGF's gate is on BZ, which the reset-off packet boosts by about 1.35 V while Z
-falls, so the floor rises with it. Between edges BZ is at VDD3 and MGF floors G near VDD3 - Vtn. In
-the stress bench (signoff sim on 2026-12-23, extracted core) the largest thick-gate voltage is 4.43
-to 4.81 V at the five corners, on MGZ, and 5.03 V on MU with VDD6 at 6.93 V and VDD3 at 3.135 V at
-ss_cold (4.84 V at ff_cold, 4.63 V at ff_hot), so G stays above 1.9 V there. BG and BZ peak 1.4 V
-above VDD3. The 1.8 V devices sit on the 1.8 V side only and drive MIM bottom plates and thick
-gates. The delay line drives MIM loads through minimum devices, so no edge kicks a 1.8 V node past
-its rail. QG is driven from AB, not from ABK, which FG's MIM pulls below VSS as G is dragged down at
-reset off.
+edge) is too low. MGF's gate is on BZ, which the reset-off packet boosts while Z falls, so the floor
+rises with it. Between edges BZ is at VDD3 and MGF floors G near VDD3 - Vtn. In the stress bench
+(signoff sim on 2026-12-23, extracted core) the largest thick-gate voltage is 4.43 to 4.81 V at the
+five corners, on MGZ, and 5.03 V on MU with VDD6 at 6.93 V and VDD3 at 3.135 V at ss_cold (4.84 V at
+ff_cold, 4.63 V at ff_hot), so G stays above 1.9 V there. BZ peaks about 1.35 V and BG about 1.2 V
+above VDD3 (lamqr_lsu6 alone, driven from a kit buffer with 60 fF on Y, at tt, ss_hot, ff_hot,
+ff_cold and at ss_cold with the rails split, in a scratch deck that is not kept). The 1.8 V devices
+sit on the 1.8 V side only and drive MIM bottom plates and thick gates. The delay line drives MIM
+loads through minimum devices, so no edge kicks a 1.8 V node past its rail. QG is driven from AB,
+not from ABK, which FG's MIM pulls below VSS as G is dragged down at reset off.
 
 MO2, MZN, MZF, MF2, MF4, MB2, MSD2 and MSD4 sit in one isolated p-well at VDD3, and MR1 in a second
 isolated p-well at RN, both in one deep n-well at VDD6. Their diodes (XDPW, XDPR, XDPS) are in the
